@@ -1,0 +1,107 @@
+"""Demodulation extractor for the receiver benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform that is missing, truncated or unreadable."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into a dict of arrays.
+
+    Every name must be a column, and every row must hold a finite number in each column.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: no data rows")
+
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: {error}") from None
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    return {name: data[:, header.index(name)] for name in header}
+
+
+def _window(time, ref_hz, settle_s):
+    """Start and end of the whole reference periods after settling."""
+    if ref_hz <= 0:
+        raise ValueError("reference frequency must be positive")
+    period = 1.0 / ref_hz
+    if time[0] > settle_s + 1e-12:
+        raise WaveformError(f"waveform starts at {time[0]:g} s, after the settling time {settle_s:g} s")
+    periods = math.floor((time[-1] - settle_s) / period * (1 + 1e-9))
+    if periods < 1:
+        raise WaveformError(
+            f"waveform ends at {time[-1]:g} s, before one whole period after {settle_s:g} s")
+    return settle_s, settle_s + periods * period
+
+
+def _integral(time, values, start, end):
+    """Integral of a piecewise-linear waveform from start to end."""
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2.0))
+
+
+def period_mean(time, values, ref_hz, settle_s):
+    """Mean of a waveform over the whole reference periods after settle_s."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise WaveformError("time and values must be equal arrays of two or more points")
+    start, end = _window(time, ref_hz, settle_s)
+    return _integral(time, values, start, end) / (end - start)
+
+
+def tone(time, values, ref_hz, settle_s, phase_s=0.0):
+    """In-phase and quadrature peak amplitudes of the tone at ref_hz.
+
+    The reference is sin(2 pi f (t - phase_s)), so a tone in phase with it gives a positive
+    in-phase amplitude and an inverted tone a negative one.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise WaveformError("time and values must be equal arrays of two or more points")
+    start, end = _window(time, ref_hz, settle_s)
+
+    # fine uniform grid, so the products are integrated as accurately as the waveform itself
+    points = max(64 * round((end - start) * ref_hz), 2 * time.size)
+    grid = np.linspace(start, end, points + 1)
+    signal = np.interp(grid, time, values)
+    angle = 2.0 * math.pi * ref_hz * (grid - phase_s)
+    scale = 2.0 / (end - start)
+    in_phase = scale * _integral(grid, signal * np.sin(angle), start, end)
+    quadrature = scale * _integral(grid, signal * np.cos(angle), start, end)
+    return in_phase, quadrature
+
+
+def demodulated_output(path, ref_hz, settle_s, positive="out_p", negative="out_n"):
+    """Mean of positive - negative over whole reference periods, from a wrdata file, in volts."""
+    data = read_wrdata(path, ["time", positive, negative])
+    return period_mean(data["time"], data[positive] - data[negative], ref_hz, settle_s)

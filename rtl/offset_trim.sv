@@ -1,0 +1,87 @@
+// Offset trim: a 5-bit successive approximation of the filter's offset DAC, clocked by the reference.
+// A rising edge of trim_start (synchronised to ref) loads code 16 with the half step on and waits one
+// settling interval, then tests bits 4 down to 0, each after its own wait of trim_wait cycles.
+// Sign convention: a higher code lowers out_p - out_n, so a bit is kept while comp (out_p above out_n)
+// is still high. The half step is on only while searching, so the held code rounds to the nearest step.
+
+`timescale 1us/1ns
+
+module offset_trim (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       trim_start,
+  input  logic [1:0] trim_wait,
+  input  logic       comp,
+  output logic [4:0] offset_code,
+  output logic       half_step,
+  output logic       trim_done
+);
+
+  localparam logic [4:0] CENTRE = 5'd16;
+
+  typedef enum logic [1:0] {IDLE, SETTLE, TEST} phase_t;
+
+  phase_t     phase;
+  logic [2:0] start_sync;
+  logic [6:0] count;
+  logic [2:0] bit_index;
+  logic [6:0] last_count;
+  logic       start_edge;
+
+  // start synchroniser
+  // The stages reset high so that a request already held at reset is not taken as an edge.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) start_sync <= 3'b111;
+    else        start_sync <= {start_sync[1:0], trim_start};
+
+  assign start_edge = start_sync[1] & ~start_sync[2];
+
+  // wait length, 16 to 128 cycles
+  assign last_count = (7'd16 << trim_wait) - 7'd1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase       <= IDLE;
+      offset_code <= CENTRE;
+      half_step   <= 1'b0;
+      trim_done   <= 1'b0;
+      count       <= '0;
+      bit_index   <= 3'd4;
+    end else if (start_edge) begin
+      phase       <= SETTLE;
+      offset_code <= CENTRE;
+      half_step   <= 1'b1;
+      trim_done   <= 1'b0;
+      count       <= '0;
+      bit_index   <= 3'd4;
+    end else begin
+      case (phase)
+        SETTLE:
+          if (count == last_count) begin
+            phase <= TEST;
+            count <= '0;
+          end else begin
+            count <= count + 7'd1;
+          end
+
+        TEST:
+          if (count == last_count) begin
+            count <= '0;
+            if (!comp) offset_code[bit_index] <= 1'b0;
+            if (bit_index == 3'd0) begin
+              phase     <= IDLE;
+              half_step <= 1'b0;
+              trim_done <= 1'b1;
+            end else begin
+              offset_code[bit_index - 3'd1] <= 1'b1;
+              bit_index <= bit_index - 3'd1;
+            end
+          end else begin
+            count <= count + 7'd1;
+          end
+
+        default: ;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,141 @@
+import math
+
+import numpy as np
+import pytest
+
+from lockin import demod
+
+
+REF_HZ = 1000.0
+
+
+def square_mixed(amplitude, dc=0.0, phase_s=0.0, ref_hz=REF_HZ, end_s=0.02, points=20001):
+    """A tone commutated by a square reference, as the mixer output."""
+    time = np.linspace(0.0, end_s, points)
+    tone = amplitude * np.sin(2 * math.pi * ref_hz * (time - phase_s))
+    reference = np.where(np.sin(2 * math.pi * ref_hz * time) >= 0, 1.0, -1.0)
+    return time, tone * reference + dc
+
+
+def write_wrdata(path, columns, rows=None):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)]
+    for row in data[:rows]:
+        lines.append(" ".join(f"{value:.9e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_period_mean_of_mixed_tone_is_two_over_pi():
+    time, mixed = square_mixed(0.1)
+    assert demod.period_mean(time, mixed, REF_HZ, 0.005) == pytest.approx(0.2 / math.pi, rel=1e-3)
+
+
+def test_period_mean_sees_inverted_tone_and_dc():
+    time, mixed = square_mixed(-0.05, dc=0.01)
+    assert demod.period_mean(time, mixed, REF_HZ, 0.0) == pytest.approx(-0.1 / math.pi + 0.01, rel=1e-3)
+
+
+def test_period_mean_uses_whole_periods_only():
+    # a ramp window that ends mid-period would bias the mean of a sine
+    time = np.linspace(0.0, 0.0105, 10501)
+    values = np.sin(2 * math.pi * REF_HZ * time) + 0.25
+    assert demod.period_mean(time, values, REF_HZ, 0.0) == pytest.approx(0.25, abs=1e-4)
+
+
+def test_tone_amplitude_and_sign():
+    time = np.linspace(0.0, 0.01, 10001)
+    in_phase, quadrature = demod.tone(time, 2e-6 * np.sin(2 * math.pi * REF_HZ * time), REF_HZ, 0.0)
+    assert in_phase == pytest.approx(2e-6, rel=1e-3)
+    assert abs(quadrature) < 1e-9
+
+    in_phase, _ = demod.tone(time, -1e-6 * np.sin(2 * math.pi * REF_HZ * time), REF_HZ, 0.0)
+    assert in_phase == pytest.approx(-1e-6, rel=1e-3)
+
+
+def test_tone_catches_a_factor_of_two():
+    time = np.linspace(0.0, 0.01, 10001)
+    in_phase, _ = demod.tone(time, 1.0 * np.sin(2 * math.pi * REF_HZ * time), REF_HZ, 0.0)
+    assert in_phase != pytest.approx(0.5, rel=0.1)
+    assert in_phase != pytest.approx(2.0, rel=0.1)
+
+
+def test_swapped_reference_phase_flips_the_output():
+    in_phase_time, in_phase = square_mixed(0.1)
+    _, swapped = square_mixed(0.1, phase_s=0.5 / REF_HZ)
+    assert demod.period_mean(in_phase_time, in_phase, REF_HZ, 0.0) > 0.06
+    assert demod.period_mean(in_phase_time, swapped, REF_HZ, 0.0) < -0.06
+
+
+def test_quadrature_reference_gives_no_output():
+    time, mixed = square_mixed(0.1, phase_s=0.25 / REF_HZ)
+    # the 1 us sampling of the switching edges leaves about 2e-4
+    assert abs(demod.period_mean(time, mixed, REF_HZ, 0.0)) < 1e-3
+
+
+def test_demodulated_output_from_file(tmp_path):
+    time, mixed = square_mixed(0.1)
+    path = tmp_path / "run.txt"
+    write_wrdata(path, {"time": time, "out_p": 0.9 + mixed / 2, "out_n": 0.9 - mixed / 2})
+    assert demod.demodulated_output(path, REF_HZ, 0.005) == pytest.approx(0.2 / math.pi, rel=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(demod.WaveformError, match="no waveform file"):
+        demod.demodulated_output(tmp_path / "absent.txt", REF_HZ, 0.0)
+
+
+def test_missing_column_fails(tmp_path):
+    time, mixed = square_mixed(0.1)
+    path = tmp_path / "run.txt"
+    write_wrdata(path, {"time": time, "out_p": mixed})
+    with pytest.raises(demod.WaveformError, match="no column out_n"):
+        demod.demodulated_output(path, REF_HZ, 0.0)
+
+
+def test_truncated_waveform_fails(tmp_path):
+    time, mixed = square_mixed(0.1)
+    path = tmp_path / "run.txt"
+    write_wrdata(path, {"time": time, "out_p": mixed, "out_n": 0 * mixed}, rows=3000)
+    with pytest.raises(demod.WaveformError, match="before one whole period"):
+        demod.demodulated_output(path, REF_HZ, 0.005)
+
+
+def test_cut_last_line_fails(tmp_path):
+    time, mixed = square_mixed(0.1)
+    path = tmp_path / "run.txt"
+    write_wrdata(path, {"time": time, "out_p": mixed, "out_n": 0 * mixed})
+    text = path.read_text()
+    path.write_text(text[: text.rindex(" ")] + "\n")
+    with pytest.raises(demod.WaveformError, match="fields"):
+        demod.demodulated_output(path, REF_HZ, 0.0)
+
+
+@pytest.mark.parametrize("bad", ["nan", "1.0e-0x", "inf"])
+def test_garbled_value_fails(tmp_path, bad):
+    time, mixed = square_mixed(0.1)
+    path = tmp_path / "run.txt"
+    write_wrdata(path, {"time": time, "out_p": mixed, "out_n": 0 * mixed})
+    lines = path.read_text().splitlines()
+    fields = lines[500].split()
+    fields[1] = bad
+    lines[500] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(demod.WaveformError):
+        demod.demodulated_output(path, REF_HZ, 0.0)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("")
+    with pytest.raises(demod.WaveformError, match="no data rows"):
+        demod.demodulated_output(path, REF_HZ, 0.0)
+
+
+def test_time_going_backwards_fails(tmp_path):
+    time, mixed = square_mixed(0.1)
+    time[100], time[101] = time[101], time[100]
+    path = tmp_path / "run.txt"
+    write_wrdata(path, {"time": time, "out_p": mixed, "out_n": 0 * mixed})
+    with pytest.raises(demod.WaveformError, match="does not increase"):
+        demod.demodulated_output(path, REF_HZ, 0.0)

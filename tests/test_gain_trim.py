@@ -1,0 +1,56 @@
+import math
+
+import pytest
+
+from lockin import gain_trim
+
+
+def ideal_core(rf14=39.27e3, scale=1.0):
+    """Differential transimpedance 2 Rf of each code, 1.25% of Rf14 a step."""
+    return {code: scale * 2 * rf14 * (1 + (code - 14) * 0.0125) for code in range(32)}
+
+
+def test_conversion_gain_of_the_nominal_chain():
+    assert gain_trim.conversion_gain(78.54e3, 2.0) == pytest.approx(100.0e3, rel=1e-4)
+
+
+def test_nominal_core_picks_the_code_nearest_99_4_kohm():
+    code, gain = gain_trim.choose_code(ideal_core(), 2.0)
+    # 99.4 / 100.0 is -0.6%, about half a step below code 14
+    assert code == 14 or code == 13
+    assert abs(gain - 99.4e3) <= 0.0125 * 100e3 / 2
+
+
+@pytest.mark.parametrize("scale, expected", [(0.85, 28), (1.15, 3)])
+def test_resistor_corners_move_the_code(scale, expected):
+    code, gain = gain_trim.choose_code(ideal_core(scale=scale), 2.0)
+    assert code == expected
+    assert gain == pytest.approx(99.4e3, abs=0.0125 * 100e3 * scale)
+
+
+def test_low_filter_gain_raises_the_code():
+    high, _ = gain_trim.choose_code(ideal_core(), 2.0)
+    low, _ = gain_trim.choose_code(ideal_core(), 1.9)
+    assert low > high
+
+
+def test_tie_breaks_to_the_lower_code():
+    core = {code: 1000.0 * code + 1000.0 for code in range(32)}
+    target = gain_trim.conversion_gain(core[5], 2.0) + gain_trim.conversion_gain(1000.0, 2.0) / 2
+    code, _ = gain_trim.choose_code(core, 2.0, target)
+    assert code == 5
+
+
+@pytest.mark.parametrize("bad", [{}, {code: 1.0 for code in range(31)}])
+def test_missing_codes_fail(bad):
+    with pytest.raises(ValueError, match="no transimpedance"):
+        gain_trim.choose_code(bad, 2.0)
+
+
+def test_non_positive_values_fail():
+    core = ideal_core()
+    core[7] = float("nan")
+    with pytest.raises(ValueError, match="not positive"):
+        gain_trim.choose_code(core, 2.0)
+    with pytest.raises(ValueError, match="not positive"):
+        gain_trim.choose_code(ideal_core(), 0.0)
