@@ -14,6 +14,7 @@ def read_wrdata(path, names):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into a dict of arrays.
 
     Every name must be a column, and every row must hold a finite number in each column.
+    Rows that repeat a time stamp keep the later one.
     """
     path = Path(path)
     if not path.is_file():
@@ -41,8 +42,11 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: values that are not finite")
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise WaveformError(f"{path}: time goes backwards")
+    # ngspice prints a breakpoint twice when its neighbours agree to the printed digits
+    data = data[np.append(step > 0, True)]
     return {name: data[:, header.index(name)] for name in header}
 
 

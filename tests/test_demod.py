@@ -137,5 +137,15 @@ def test_time_going_backwards_fails(tmp_path):
     time[100], time[101] = time[101], time[100]
     path = tmp_path / "run.txt"
     write_wrdata(path, {"time": time, "out_p": mixed, "out_n": 0 * mixed})
-    with pytest.raises(demod.WaveformError, match="does not increase"):
+    with pytest.raises(demod.WaveformError, match="goes backwards"):
         demod.demodulated_output(path, REF_HZ, 0.0)
+
+
+def test_repeated_time_stamps_keep_the_later_row(tmp_path):
+    time, mixed = square_mixed(0.1)
+    path = tmp_path / "run.txt"
+    write_wrdata(path, {"time": np.insert(time, 101, time[100]), "out_p": np.insert(mixed, 101, 5.0),
+                        "out_n": np.insert(0 * mixed, 101, 0.0)})
+    data = demod.read_wrdata(path, ["time", "out_p"])
+    assert data["time"].size == time.size
+    assert data["out_p"][100] == 5.0

@@ -1,0 +1,32 @@
+# Lock-in receiver: simulation and sign-off targets
+
+CONFIG := signoff/lockin.toml
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: typ corners trim test pytest signoff
+
+# whole receiver at typical: 1 kHz, 1 uA tone on 10 uA DC, 20 pF photodiode
+typ:
+	$(SIGNOFF) sim $(CONFIG) receiver --corner tt
+
+# every corner, then the offset trim at every corner and its mismatch seeds
+corners:
+	$(SIGNOFF) sim $(CONFIG) receiver
+	$(SIGNOFF) sim $(CONFIG) offset_trim --samples 8
+
+# offset-trim logic in Icarus
+trim:
+	$(SIGNOFF) sim $(CONFIG) trim_rtl
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole; each must end in PASS or OPEN
+signoff:
+	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done

@@ -1,0 +1,84 @@
+* Core input-referred current noise at 1 kHz with the photodiode model
+
+* supplies and bias
+vdd vdd 0 {vdd}
+ibt vdd ib_tia 5u
+ibs vdd ib_servo 5u
+vcm0 vcm_src 0 {vdd/2}
+rcm vcm_src vcm 100k
+
+* gain code 14
+vg0 g0 0 0
+vg1 g1 0 {vdd}
+vg2 g2 0 {vdd}
+vg3 g3 0 {vdd}
+vg4 g4 0 0
+rg0 g0 gain_trim0 1k
+rg1 g1 gain_trim1 1k
+rg2 g2 gain_trim2 1k
+rg3 g3 gain_trim3 1k
+rg4 g4 gain_trim4 1k
+
+* photodiode, 10 uA DC
+ipd in_n pd dc 10u ac 1
+cpd in_n pd 20p
+rpd in_n pd 100meg
+rser pd in_p 50
+
+* mixer and filter input
+cl_p tia_p 0 2p
+cl_n tia_n 0 2p
+
+xdut vdd 0 in_p in_n tia_p tia_n tia_p tia_n tia_p tia_n vcm ib_tia ib_servo gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 core
+
+.control
+set sqrnoise
+noise v(tia_p,tia_n) ipd lin 1 1k 1k 1
+setplot noise1
+let to_input = inoise_spectrum/onoise_spectrum
+
+* feedback resistors
+let rf2 = 0
+foreach dev xrb_p.rbody xrb_p.rhead xrb_n.rbody xrb_n.rhead xrs0_p.rbody xrs0_p.rhead xrs1_p.rbody xrs1_p.rhead xrs2_p.rbody xrs2_p.rhead xrs3_p.rbody xrs3_p.rhead xrs4_p.rbody xrs4_p.rhead xrs0_n.rbody xrs0_n.rhead xrs1_n.rbody xrs1_n.rhead xrs2_n.rbody xrs2_n.rhead xrs3_n.rbody xrs3_n.rhead xrs4_n.rbody xrs4_n.rhead
+  let rf2 = rf2 + onoise_r.xdut.xtia.$dev
+end
+
+* servo sources, steering pair and their bias
+let src2 = 0
+foreach dev xmps_p.msky130_fd_pr__pfet_01v8_lvt xmps_n.msky130_fd_pr__pfet_01v8_lvt xmst_p.msky130_fd_pr__nfet_01v8_lvt xmst_n.msky130_fd_pr__nfet_01v8_lvt xmtail.msky130_fd_pr__nfet_01v8 xmbt.msky130_fd_pr__nfet_01v8 xmlegt.msky130_fd_pr__pfet_01v8_lvt xmpd.msky130_fd_pr__pfet_01v8_lvt xmleg.msky130_fd_pr__nfet_01v8 xmb.msky130_fd_pr__nfet_01v8
+  let src2 = src2 + onoise.m.xdut.xservo.$dev
+end
+foreach dev xrps_p.rbody xrps_p.rhead xrps_n.rbody xrps_n.rhead xrst_p.rbody xrst_p.rhead xrst_n.rbody xrst_n.rhead xrtail.rbody xrtail.rhead xrbt.rbody xrbt.rhead xrlegt.rbody xrlegt.rhead xrpd.rbody xrpd.rhead
+  let src2 = src2 + onoise_r.xdut.xservo.$dev
+end
+
+* servo integrator
+let int2 = 0
+foreach dev xmi_p.msky130_fd_pr__nfet_01v8_lvt xmi_n.msky130_fd_pr__nfet_01v8_lvt
+  let int2 = int2 + onoise.m.xdut.xservo.$dev
+end
+foreach dev xmc1.msky130_fd_pr__pfet_01v8_lvt xmc2.msky130_fd_pr__pfet_01v8_lvt xmpa_p.msky130_fd_pr__pfet_01v8_lvt xmpb_p.msky130_fd_pr__pfet_01v8_lvt xmpa_n.msky130_fd_pr__pfet_01v8_lvt xmpb_n.msky130_fd_pr__pfet_01v8_lvt xmpk_p.msky130_fd_pr__pfet_01v8_lvt xmpk_n.msky130_fd_pr__pfet_01v8_lvt xmcm_p.msky130_fd_pr__pfet_01v8_lvt xmcm_n.msky130_fd_pr__pfet_01v8_lvt xmct.msky130_fd_pr__pfet_01v8_lvt xmpc1.msky130_fd_pr__pfet_01v8_lvt xmpcas.msky130_fd_pr__pfet_01v8_lvt xmpncas.msky130_fd_pr__pfet_01v8_lvt xmpr.msky130_fd_pr__pfet_01v8_lvt
+  let int2 = int2 + onoise.m.xdut.xservo.$dev
+end
+foreach dev xmot.msky130_fd_pr__nfet_01v8 xmna_p.msky130_fd_pr__nfet_01v8 xmno_p.msky130_fd_pr__nfet_01v8 xmnk_p.msky130_fd_pr__nfet_01v8 xmna_n.msky130_fd_pr__nfet_01v8 xmno_n.msky130_fd_pr__nfet_01v8 xmnk_n.msky130_fd_pr__nfet_01v8 xmnc1.msky130_fd_pr__nfet_01v8 xmnc2.msky130_fd_pr__nfet_01v8 xmlegc.msky130_fd_pr__nfet_01v8 xmncas.msky130_fd_pr__nfet_01v8
+  let int2 = int2 + onoise.m.xdut.xservo.$dev
+end
+foreach dev xroi_p.rbody xroi_p.rhead xroi_n.rbody xroi_n.rhead xrpr.rbody xrpr.rhead xrt.rbody xrt.rhead
+  let int2 = int2 + onoise_r.xdut.xservo.$dev
+end
+
+* the rest is the op amp and its switches
+let in_pa = 1e12*sqrt(inoise_spectrum)
+let rf_pa = 1e12*sqrt(rf2*to_input)
+let servo_src_pa = 1e12*sqrt(src2*to_input)
+let servo_int_pa = 1e12*sqrt(int2*to_input)
+let tia_pa = 1e12*sqrt((onoise_spectrum - rf2 - src2 - int2)*to_input)
+let servo_pa = 1e12*sqrt((src2 + int2)*to_input)
+echo "in_pa = $&in_pa"
+echo "rf_pa = $&rf_pa"
+echo "tia_pa = $&tia_pa"
+echo "servo_pa = $&servo_pa"
+echo "servo_src_pa = $&servo_src_pa"
+echo "servo_int_pa = $&servo_int_pa"
+.endc
+.end

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Offset-trim bench: the whole receiver with the trim logic in Icarus through d_cosim.
+
+Modulation off, 10 uA of DC, reference at 1 kHz, trim_wait = 64 cycles a bit.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lockin import decks, demod  # noqa: E402
+
+REF_HZ = 1000.0
+DC_A = 10e-6
+GAIN_CODE = 14
+TRIM_WAIT = 2
+WAIT_CYCLES = 16 << TRIM_WAIT
+START_S = 0.012
+UNTRIMMED_FROM_S = 0.002
+# synchroniser, settling interval and five bits, then one more interval to settle
+DONE_S = START_S + (3 + 6 * WAIT_CYCLES) / REF_HZ
+FINAL_FROM_S = DONE_S + 0.030
+STOP_S = FINAL_FROM_S + 0.020
+
+
+def compile_logic(folder):
+    root = decks.ROOT
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", "offset_trim_cosim", "-o", "offset_trim.vvp",
+         str(root / "rtl" / "offset_trim.sv"), str(root / "rtl" / "offset_trim_cosim.sv")],
+        cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise decks.BenchError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def trim_deck(sign):
+    vdd = sign.vdd
+    deck = decks.preamble(sign, "* offset trim of the whole receiver")
+    deck += "vdd vdd 0 {vdd}\n"
+    deck += decks.PHOTODIODE.format(idc=DC_A, stimulus="")
+    deck += decks.reference_clock(REF_HZ)
+    deck += "".join(decks.logic_source(f"gt{bit}", f"gain_trim{bit}", (GAIN_CODE >> bit) & 1) for bit in range(5))
+    deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
+             " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+
+    # host inputs: reset released at 1 ms, a start pulse of three reference periods
+    deck += f"vrst rst_n 0 pwl(0 0 1m 0 1.01m {vdd})\n"
+    deck += f"vstart trim_start 0 pwl(0 0 {START_S} 0 {START_S + 10e-9} {vdd} {START_S + 3e-3} {vdd} {START_S + 3e-3 + 10e-9} 0)\n"
+    deck += f"vw1 trim_wait1 0 {vdd if TRIM_WAIT & 2 else 0}\nvw0 trim_wait0 0 {vdd if TRIM_WAIT & 1 else 0}\n"
+
+    # logic, with bridges of 10 ns edges driving the DAC pins through 1 kOhm
+    threshold = vdd / 2
+    deck += (f".model to_logic adc_bridge in_low={threshold - 0.05} in_high={threshold + 0.05}"
+             " rise_delay=10n fall_delay=10n\n")
+    deck += f".model to_pins dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n\n"
+    deck += '.model trim_logic d_cosim simulation="ivlng" sim_args=["offset_trim.vvp"]\n'
+    deck += ("atolog [trim_wait1 trim_wait0 cmp_out trim_start rst_n ref]"
+             " [d_w1 d_w0 d_cmp d_start d_rst d_ref] to_logic\n")
+    # d_cosim lists each vector's most significant bit first
+    deck += ("alogic [d_w1 d_w0 d_cmp d_start d_rst d_ref]"
+             " [d_done d_half d_c4 d_c3 d_c2 d_c1 d_c0] trim_logic\n")
+    deck += ("atopins [d_done d_half d_c4 d_c3 d_c2 d_c1 d_c0]"
+             " [trim_done half_drive c4_drive c3_drive c2_drive c1_drive c0_drive] to_pins\n")
+    deck += "rhalf half_drive dac_half 1k\n"
+    deck += "".join(f"rc{bit} c{bit}_drive dac{bit} 1k\n" for bit in range(5))
+
+    deck += "\n".join([
+        ".control",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        "save v(out_p) v(out_n) v(trim_done) v(c0_drive) v(c1_drive) v(c2_drive) v(c3_drive) v(c4_drive)",
+        f"tran 10u {STOP_S:.6f} 0 10u",
+        "let out_p = v(out_p)", "let out_n = v(out_n)", "let done = v(trim_done)",
+        "let c0 = v(c0_drive)", "let c1 = v(c1_drive)", "let c2 = v(c2_drive)",
+        "let c3 = v(c3_drive)", "let c4 = v(c4_drive)",
+        "wrdata trim.txt out_p out_n done c0 c1 c2 c3 c4",
+        ".endc", ".end", ""])
+    return deck
+
+
+def main():
+    sign = decks.Sign.from_environment()
+    compile_logic(sign.folder)
+    _, cpu = decks.run(trim_deck(sign), sign.folder, "trim")
+    print(f"cpu_trim_s = {cpu:.1f}")
+
+    data = demod.read_wrdata(sign.folder / "trim.txt", ["time", "out_p", "out_n", "done", "c0", "c1", "c2", "c3", "c4"])
+    time = data["time"]
+    output = data["out_p"] - data["out_n"]
+    if data["done"][-1] < sign.vdd / 2:
+        raise decks.BenchError("trim_done never rose")
+    code = sum((1 << bit) for bit in range(5) if data[f"c{bit}"][-1] > sign.vdd / 2)
+
+    # untrimmed: code 16 with the half step off, before the start
+    untrimmed = demod.period_mean(time[time <= START_S], output[time <= START_S], REF_HZ, UNTRIMMED_FROM_S)
+    trimmed = demod.period_mean(time, output, REF_HZ, FINAL_FROM_S)
+    print(f"offset_code = {code}")
+    print(f"untrimmed_mv = {untrimmed * 1e3:.3f}")
+    print(f"trimmed_signed_mv = {trimmed * 1e3:.3f}")
+    print(f"offset_mv = {abs(trimmed) * 1e3:.3f}")
+    print(f"headroom_lsb = {min(code, 31 - code)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (decks.BenchError, demod.WaveformError, ValueError) as error:
+        print(f"offset_trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

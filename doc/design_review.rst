@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of the receiver was reviewed against the specification before any circuit was drawn, by
+calculation only. A second review of the plan added six cases (S1 to S6). Each finding below gives
+the case that fails, how much it matters, what we changed, and the run that now covers it. Benches
+named here are entries of ``signoff/lockin.toml`` unless a make target is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 30 30 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1 SAR truncates
+     - fails offset
+     - A plain SAR stops with the residual anywhere in one LSB on one side, so an untrimmed offset
+       of +4.9 mV with a 2.5 mV LSB holds +2.4 mV.
+     - A half-step DAC cell raises the output by half an LSB while searching and turns off with
+       trim_done, so the held code rounds. The LSB is 2.0 mV.
+     - trim_rtl: offsets of -0.3, +2.2 and +4.9 mV and their negatives each end within half an LSB
+       at the nearest code
+   * - R2 Filter DC gain below 2
+     - fails conversion_gain
+     - The biquad's DC gain is 2/(1 + 3/A + 6/A^2), so a unit gain A of 12 to 40 gives 1.56 to 1.90.
+     - Cascoded unit outputs with A of at least 1000, and the gain trim uses the filter's measured
+       DC gain.
+     - lpf_gain prints dc_gain and unit_gain_a at every corner; receiver prints filter_dc_gain
+   * - R3 CM loop not broken
+     - tia_cm_phase_margin unmeasurable
+     - With the CMFB sensing the op-amp outputs, a probe between tia and fb leaves the CM loop
+       closed.
+     - The CMFB senses fb_p/fb_n, so one break opens both loops.
+     - tia_loop prints pm_deg and cm_pm_deg with their crossover frequencies at every corner
+   * - R4 Servo range at ss_cold
+     - misses the 10 uA requirement
+     - Sources of 12 uA at tt fall to 7 to 9 uA at ss_cold, so the DC is not held.
+     - Degenerated sources of at least 12 uA at every corner.
+     - servo_range steps the DC to 12 uA and prints tia_dc_mv and the integrator headroom;
+       dc_residual
+   * - R5 Power-up saturates the TIA
+     - demod and conversion_gain fail after a power-up
+     - Sources come up before the sinks, so 12 uA a side flows through Rf and pushes the inputs
+       out of range for seconds.
+     - The sink is a degenerated steering pair whose tail replicates both sources and comes up with
+       them.
+     - core_powerup prints the settling time of the TIA output and common modes with 10 uA of DC
+   * - R6 Integrator noise left out
+     - fails input_noise
+     - The OTA's output noise on the integrator cap reaches the sinks almost unattenuated at 1 kHz.
+     - Sub-nA OTA output branches and large integrator caps, with 0.8 pA/rtHz budgeted.
+     - noise prints in_pa and its largest contributors at every corner
+   * - R7 Untrimmed offset budget
+     - costs trim range
+     - A 5 mV input sigma per unit gives 10 to 15 mV at the output.
+     - The untrimmed output sigma of filter and mixer is held under 7 mV.
+     - offset_untrimmed and trim_range over the 8 seeds
+   * - R8 Rf drift understated
+     - costs gain margin
+     - res_high_po moves +3.35% to 85 C and -2.1% to -20 C from 27 C.
+     - Trim to 99.4 kOhm, trim range -17.5% to +21.25% around code 14.
+     - receiver prints the chosen gain_code at every corner; conversion_gain
+   * - R9 SAR waits in cycles
+     - fails the 2 mV at 2 kHz
+     - A fixed wait in cycles is too short for the filter at a fast reference.
+     - trim_wait selects 16 to 128 cycles a bit; the comparator latches on the ref edge.
+     - trim_rtl runs every trim_wait setting; offset_trim at 1 kHz
+   * - R10 CI run count
+     - costs CI time
+     - Receiver runs, trims and faults come to more than the first estimate.
+     - Budget in run-equivalents of a 150 ms transient, each under 2 CPU minutes.
+     - The CPU time of each run is printed as a figure by receiver and offset_trim
+   * - R11 Full-scale linearity
+     - stretch row linearity
+     - Feedback units with 0.4 V of linear range give 0.9% error at full scale.
+     - Feedback and damping units linear to 0.6 V.
+     - not built yet: the model bench and its DC sweeps
+   * - R12 Trim step follows the bias
+     - costs 0.2 mV at 85 C
+     - The DAC step grows from 2.0 mV at 27 C to 2.4 mV at 85 C.
+     - Counted in the offset budget.
+     - offset at ff_hot
+   * - S1 Start-up row passes a dead bias
+     - bias_startup passes a chip that never starts
+     - Timing against the level the run ends at gives about 10 us for a bias stuck at leakage.
+     - The bench takes its reference from the conducting operating point, checks it is in the
+       design range and fails when the current never gets there.
+     - bias_startup prints i_ua and t_us
+   * - S2 TIA latch at power-up
+     - receiver dead at power-up
+     - With the outputs at 0 V the sources' current can hold the inputs below the input pair's
+       range.
+     - The core power-up run starts from zero supply with 10 uA of DC.
+     - core_powerup; a whole-receiver supply ramp at 0 and 10 uA is not built yet (pending)
+   * - S3 Trim at 100 Hz samples ripple
+     - offset after trim at 100 Hz
+     - At 100 Hz the chopped TIA residual leaves about 1 mV of ripple at the latch edge.
+     - ref must be at least 500 Hz during a trim, whatever the measurement frequency (port table).
+     - not built yet: held-code check at 100 Hz and 2 kHz with mismatch (pending)
+   * - S4 First bit decided on a settling output
+     - trim ends a code off after a full-scale measurement
+     - A trim started right after a full-scale output decides bit 4 while the filter still
+       holds millivolts of it.
+     - One extra interval of trim_wait cycles at code 16 before bit 4 is tested.
+     - trim_rtl full-scale start with f0 of 23 Hz at 1.4 kHz
+   * - S5 DAC step error unbudgeted
+     - trimmed offset at 85 C
+     - A binary DAC with 4% unit mismatch has a 15 to 16 step error of 0.22 LSB sigma.
+     - Budgeted at under 0.25 LSB by the DAC's unit matching; the lsb and half step are printed.
+     - lpf_gain prints lsb_mv and half_mv; offset_mismatch over the 8 seeds
+   * - S6 trim_start handshake undefined
+     - trim never finishes, or a stale trim_done
+     - Sampling the level restarts on every edge while a host holds the request, and a pulse
+       shorter than a reference period is missed.
+     - The start is the rising edge of trim_start after a two-stage synchroniser; minimum width
+       two ref periods; trim_done is valid three ref periods after the rise.
+     - trim_rtl: held request, repeat trim, restart during a trim

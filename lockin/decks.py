@@ -1,0 +1,133 @@
+"""Decks and ngspice runs of the command benches."""
+
+import os
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PHOTODIODE = """\
+* photodiode: 20 pF, 100 MOhm shunt, 50 Ohm series; DC leaves the anode into in_p
+ipd pd_k pd_a dc {idc} {stimulus}
+cpd pd_a pd_k 20p
+rpd pd_a pd_k 100meg
+rsa pd_a in_p 50
+rsk pd_k in_n 50
+"""
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or cannot be trusted."""
+
+
+@dataclass
+class Sign:
+    """Where the bench runs: the corner's files and settings from signoff."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+    temp: float
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                folder=Path(os.environ["SIGNOFF_DIR"]),
+                corner=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                temp=float(os.environ["SIGNOFF_TEMP"]),
+            )
+        except KeyError as missing:
+            raise BenchError(f"run under signoff: {missing} is not set") from None
+
+
+def preamble(sign, title, temp=None, vdd=None):
+    """Title, models, cells and the receiver top; temp and vdd override the corner's."""
+    lines = [title, f".include {sign.header}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines += [f".include {sign.netlist}", f".include {ROOT / 'spice' / 'receiver.spice'}", ""]
+    return "\n".join(lines)
+
+
+def logic_source(name, node, level, vdd_expression="{vdd}"):
+    """A static logic input, driven through 1 kOhm as the pads would."""
+    value = vdd_expression if level else "0"
+    return f"v{name} {name}_drive 0 {value}\nr{name} {name}_drive {node} 1k\n"
+
+
+def reference_clock(frequency_hz, delay_s=0.0):
+    """The reference: 50% duty, 10 ns edges, high first, through 1 kOhm."""
+    period = 1.0 / frequency_hz
+    return (f"vref ref_drive 0 pulse(0 {{vdd}} {delay_s:.9g} 10n 10n {period / 2 - 10e-9:.9g} {period:.9g})\n"
+            "rref ref_drive ref 1k\n")
+
+
+def run(deck_text, folder, name, timeout_s=1800):
+    """Run one ngspice deck in batch mode, return (log text, CPU seconds)."""
+    return finish(start(deck_text, folder, name), timeout_s)
+
+
+def start(deck_text, folder, name):
+    """Start one ngspice deck in the background; finish() collects it."""
+    folder = Path(folder)
+    (folder / f"{name}.cir").write_text(deck_text)
+    with open(folder / f"{name}.stderr", "w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.cir", "-o", f"{name}.log"], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=stderr)
+    return name, folder, process, time.monotonic()
+
+
+def finish(job, timeout_s=1800):
+    """Wait for a started run, check its log, return (log text, CPU seconds)."""
+    name, folder, process, started = job
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() - started > timeout_s:
+            process.kill()
+            process.wait()
+            raise BenchError(f"{name}: ngspice ran over {timeout_s} s")
+        time.sleep(0.2)
+    returncode = os.waitstatus_to_exitcode(status)
+    process.returncode = returncode
+    log = folder / f"{name}.log"
+    text = log.read_text() if log.exists() else ""
+    stderr = (folder / f"{name}.stderr").read_text()
+    check_log(name, returncode, text + stderr)
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def check_log(name, returncode, text):
+    """Raise on anything that voids a run."""
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {returncode}")
+    bad = ("Transient op finished", "Error", "error:", "Timestep too small", "singular matrix",
+           "simulation(s) aborted", "no such vector")
+    for line in text.splitlines():
+        for word in bad:
+            if word in line and "warning" not in line.lower():
+                raise BenchError(f"{name}: {line.strip()}")
+
+
+def values(text, prefix):
+    """Lines 'prefix key value' from a log, as a dict of floats."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == prefix:
+            try:
+                found[fields[1]] = float(fields[2])
+            except ValueError:
+                raise BenchError(f"unreadable value in '{line.strip()}'") from None
+    return found

@@ -1,0 +1,98 @@
+* Fully differential two-stage Miller TIA with trimmed poly feedback and CMFB on fb
+
+.subckt tia vdd vss in_p in_n tia_p tia_n fb_p fb_n vcm ib_tia gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
+
+* bias
+xmb ib_tia ib_tia vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA reference diode, long L for matching
+xm5 tail ib_tia vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 20 uA input tail
+xm8 tia_p ib_tia vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 30 uA output sink
+xm9 tia_n ib_tia vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 30 uA output sink
+xmc5 ctail ib_tia vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 5.5 uA, xm5 runs at a lower Vds than the reference and this keeps the ratio to xm3 at 4
+
+* input pair
+xm1 x_p in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; low Vt keeps the tail saturated at vcm 0.81 V, area for flicker
+xm2 x_n in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm3 x_p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 4x the CMFB diode
+xm4 x_n cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 4x the CMFB diode
+
+* output stage
+xm6 tia_p x_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; gm about 400 uS puts p2 near 5 MHz
+xm7 tia_n x_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; gm about 400 uS puts p2 near 5 MHz
+
+* Miller compensation
+xcc_p z_p x_p sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xrz_p tia_p z_p vss sky130_fd_pr__res_high_po w=1 l=12
+xcc_n z_n x_n sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xrz_n tia_n z_n vss sky130_fd_pr__res_high_po w=1 l=12
+
+* CMFB on the far end of the probe
+xra_p fb_p cms vss sky130_fd_pr__res_high_po w=0.35 l=100
+xra_n fb_n cms vss sky130_fd_pr__res_high_po w=0.35 l=100
+xmc1 cmc cms cs1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; senses the output average
+xmc2 cmd vcm cs2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; gate only on vcm
+xrc1 cs1 ctail vss sky130_fd_pr__res_high_po w=0.35 l=29.21 ; 30 kOhm cuts the CM loop gain 3x, crossing below the output pole
+xrc2 cs2 ctail vss sky130_fd_pr__res_high_po w=0.35 l=29.21
+xmc3 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirrors into xm3 and xm4
+xmc4 cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; balances xmc3
+
+* feedback, fb_n to in_p
+xrb_p fb_n r5_p vss sky130_fd_pr__res_high_po w=1 l=98.41
+xrs4_p r5_p r4_p vss sky130_fd_pr__res_high_po w=4 l=95.42
+xrs3_p r4_p r3_p vss sky130_fd_pr__res_high_po w=4 l=47.07
+xrs2_p r3_p r2_p vss sky130_fd_pr__res_high_po w=4 l=22.90
+xrs1_p r2_p r1_p vss sky130_fd_pr__res_high_po w=4 l=10.82
+xrs0_p r1_p in_p vss sky130_fd_pr__res_high_po w=4 l=4.77
+xcf_p fb_n in_p sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* feedback, fb_p to in_n
+xrb_n fb_p r5_n vss sky130_fd_pr__res_high_po w=1 l=98.41
+xrs4_n r5_n r4_n vss sky130_fd_pr__res_high_po w=4 l=95.42
+xrs3_n r4_n r3_n vss sky130_fd_pr__res_high_po w=4 l=47.07
+xrs2_n r3_n r2_n vss sky130_fd_pr__res_high_po w=4 l=22.90
+xrs1_n r2_n r1_n vss sky130_fd_pr__res_high_po w=4 l=10.82
+xrs0_n r1_n in_n vss sky130_fd_pr__res_high_po w=4 l=4.77
+xcf_n fb_p in_n sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* gain trim switches
+* A high bit opens its switch and puts the segment in circuit. The switches are wide because they sit near mid-rail at 1.62 V.
+xi0n trim0_b gain_trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi0p trim0_b gain_trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt0np r1_p trim0_b in_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt0pp r1_p gain_trim0 in_p vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt0nn r1_n trim0_b in_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt0pn r1_n gain_trim0 in_n vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xi1n trim1_b gain_trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1p trim1_b gain_trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1np r2_p trim1_b r1_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt1pp r2_p gain_trim1 r1_p vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt1nn r2_n trim1_b r1_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt1pn r2_n gain_trim1 r1_n vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xi2n trim2_b gain_trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2p trim2_b gain_trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2np r3_p trim2_b r2_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt2pp r3_p gain_trim2 r2_p vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt2nn r3_n trim2_b r2_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt2pn r3_n gain_trim2 r2_n vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xi3n trim3_b gain_trim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3p trim3_b gain_trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3np r4_p trim3_b r3_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt3pp r4_p gain_trim3 r3_p vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt3nn r4_n trim3_b r3_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt3pn r4_n gain_trim3 r3_n vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xi4n trim4_b gain_trim4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi4p trim4_b gain_trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt4np r5_p trim4_b r4_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt4pp r5_p gain_trim4 r4_p vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt4nn r5_n trim4_b r4_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt4pn r5_n gain_trim4 r4_n vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* estimated wire loads
+cw_inp in_p vss 100f
+cw_inn in_n vss 100f
+cw_xp x_p vss 20f
+cw_xn x_n vss 20f
+cw_tp tia_p vss 50f
+cw_tn tia_n vss 50f
+cw_cms cms vss 10f
+cw_cmc cmc vss 10f
+.ends tia
