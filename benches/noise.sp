@@ -45,10 +45,13 @@ end
 
 * servo sources, steering pair and their bias
 let src2 = 0
-foreach dev xmps_p.msky130_fd_pr__pfet_01v8_lvt xmps_n.msky130_fd_pr__pfet_01v8_lvt xmst_p.msky130_fd_pr__nfet_01v8_lvt xmst_n.msky130_fd_pr__nfet_01v8_lvt xmtail.msky130_fd_pr__nfet_01v8 xmbt.msky130_fd_pr__nfet_01v8 xmlegt.msky130_fd_pr__pfet_01v8_lvt xmpd.msky130_fd_pr__pfet_01v8_lvt xmleg.msky130_fd_pr__nfet_01v8 xmb.msky130_fd_pr__nfet_01v8
+foreach dev xmps_p.msky130_fd_pr__pfet_01v8_lvt xmps_n.msky130_fd_pr__pfet_01v8_lvt xmst_p.msky130_fd_pr__nfet_01v8_lvt xmst_n.msky130_fd_pr__nfet_01v8_lvt xmtail.msky130_fd_pr__nfet_01v8 xmpd.msky130_fd_pr__pfet_01v8_lvt xmleg.msky130_fd_pr__nfet_01v8 xmb.msky130_fd_pr__nfet_01v8
   let src2 = src2 + onoise.m.xdut.xservo.$dev
 end
-foreach dev xrps_p.rbody xrps_p.rhead xrps_n.rbody xrps_n.rhead xrst_p.rbody xrst_p.rhead xrst_n.rbody xrst_n.rhead xrtail.rbody xrtail.rhead xrbt.rbody xrbt.rhead xrlegt.rbody xrlegt.rhead xrpd.rbody xrpd.rhead
+foreach dev xrps_p.rbody xrps_p.rhead xrps_n.rbody xrps_n.rhead xrst_p.rbody xrst_p.rhead xrst_n.rbody xrst_n.rhead xrpd.rbody xrpd.rhead xrleg.rbody xrleg.rhead xrb.rbody xrb.rhead
+  let src2 = src2 + onoise_r.xdut.xservo.$dev
+end
+foreach dev xrtail1.rbody xrtail1.rhead xrtail2.rbody xrtail2.rhead xrtail3.rbody xrtail3.rhead xrtail4.rbody xrtail4.rhead xrtail5.rbody xrtail5.rhead xrtail6.rbody xrtail6.rhead xrtail7.rbody xrtail7.rhead xrtail8.rbody xrtail8.rhead
   let src2 = src2 + onoise_r.xdut.xservo.$dev
 end
 
@@ -63,7 +66,7 @@ end
 foreach dev xmot.msky130_fd_pr__nfet_01v8 xmna_p.msky130_fd_pr__nfet_01v8 xmno_p.msky130_fd_pr__nfet_01v8 xmnk_p.msky130_fd_pr__nfet_01v8 xmna_n.msky130_fd_pr__nfet_01v8 xmno_n.msky130_fd_pr__nfet_01v8 xmnk_n.msky130_fd_pr__nfet_01v8 xmnc1.msky130_fd_pr__nfet_01v8 xmnc2.msky130_fd_pr__nfet_01v8 xmlegc.msky130_fd_pr__nfet_01v8 xmncas.msky130_fd_pr__nfet_01v8
   let int2 = int2 + onoise.m.xdut.xservo.$dev
 end
-foreach dev xroi_p.rbody xroi_p.rhead xroi_n.rbody xroi_n.rhead xrpr.rbody xrpr.rhead xrt.rbody xrt.rhead
+foreach dev xroi_p.rbody xroi_p.rhead xroi_n.rbody xroi_n.rhead xrpr.rbody xrpr.rhead xrt.rbody xrt.rhead xrot.rbody xrot.rhead
   let int2 = int2 + onoise_r.xdut.xservo.$dev
 end
 

@@ -17,8 +17,10 @@ DC_A = 10e-6
 GAIN_CODE = 14
 TRIM_WAIT = 2
 WAIT_CYCLES = 16 << TRIM_WAIT
-START_S = 0.012
-UNTRIMMED_FROM_S = 0.002
+# The operating point sees the logic outputs low (code 0), so the filter settles to code 16 first.
+# The start rises between reference edges, so the synchroniser never samples it mid-swing.
+UNTRIMMED_FROM_S = 0.040
+START_S = 0.06025
 # synchroniser, settling interval and five bits, then one more interval to settle
 DONE_S = START_S + (3 + 6 * WAIT_CYCLES) / REF_HZ
 FINAL_FROM_S = DONE_S + 0.030
@@ -51,8 +53,9 @@ def trim_deck(sign):
     deck += f"vw1 trim_wait1 0 {vdd if TRIM_WAIT & 2 else 0}\nvw0 trim_wait0 0 {vdd if TRIM_WAIT & 1 else 0}\n"
 
     # logic, with bridges of 10 ns edges driving the DAC pins through 1 kOhm
+    # one threshold, so no input is ever unknown to the logic
     threshold = vdd / 2
-    deck += (f".model to_logic adc_bridge in_low={threshold - 0.05} in_high={threshold + 0.05}"
+    deck += (f".model to_logic adc_bridge in_low={threshold} in_high={threshold}"
              " rise_delay=10n fall_delay=10n\n")
     deck += f".model to_pins dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n\n"
     deck += '.model trim_logic d_cosim simulation="ivlng" sim_args=["offset_trim.vvp"]\n'
@@ -70,7 +73,7 @@ def trim_deck(sign):
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         "save v(out_p) v(out_n) v(trim_done) v(c0_drive) v(c1_drive) v(c2_drive) v(c3_drive) v(c4_drive)",
-        f"tran 10u {STOP_S:.6f} 0 10u",
+        f"tran 50u {STOP_S:.6f} 0 50u",
         "let out_p = v(out_p)", "let out_n = v(out_n)", "let done = v(trim_done)",
         "let c0 = v(c0_drive)", "let c1 = v(c1_drive)", "let c2 = v(c2_drive)",
         "let c3 = v(c3_drive)", "let c4 = v(c4_drive)",
@@ -93,7 +96,8 @@ def main():
     code = sum((1 << bit) for bit in range(5) if data[f"c{bit}"][-1] > sign.vdd / 2)
 
     # untrimmed: code 16 with the half step off, before the start
-    untrimmed = demod.period_mean(time[time <= START_S], output[time <= START_S], REF_HZ, UNTRIMMED_FROM_S)
+    before = time <= START_S
+    untrimmed = demod.period_mean(time[before], output[before], REF_HZ, UNTRIMMED_FROM_S)
     trimmed = demod.period_mean(time, output, REF_HZ, FINAL_FROM_S)
     print(f"offset_code = {code}")
     print(f"untrimmed_mv = {untrimmed * 1e3:.3f}")

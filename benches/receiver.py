@@ -24,43 +24,49 @@ def code_sources(prefix, code, nodes):
     return "".join(decks.logic_source(f"{prefix}{bit}", nodes[bit], (code >> bit) & 1) for bit in range(5))
 
 
-def trim_deck(sign):
-    """Core transimpedance at every gain code (AC, 1 kHz) and the filter's DC gain (operating points)."""
-    deck = decks.preamble(sign, "* gain trim search", temp=TRIM_TEMP, vdd=TRIM_VDD)
+def core_deck(sign):
+    """Core transimpedance (AC, 1 kHz) at code 0 and at each bit alone, loaded as by the mixer and filter."""
+    deck = decks.preamble(sign, "* gain trim: core transimpedance", temp=TRIM_TEMP, vdd=TRIM_VDD)
     deck += "vdd vdd 0 {vdd}\n"
-
-    # receiver with ref held high, photodiode with 10 uA DC and a 1 A AC tone
     deck += decks.PHOTODIODE.format(idc=DC_A, stimulus="ac 1")
-    deck += "vref ref 0 {vdd}\n"
-    deck += code_sources("gt", 14, [f"gain_trim{bit}" for bit in range(5)])
-    deck += code_sources("dac", 16, [f"dac{bit}" for bit in range(5)])
-    deck += decks.logic_source("half", "dac_half", 0)
-    deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
-             " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+    deck += code_sources("gt", 0, [f"gain_trim{bit}" for bit in range(5)])
+    deck += ("xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n"
+             "xcore vdd 0 in_p in_n tia_p tia_n tia_p tia_n tia_p tia_n vcm ib_tia ib_servo"
+             " gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 core\n")
+    # mixer switches and filter input gates
+    deck += "cload_p tia_p 0 12p\ncload_n tia_n 0 12p\n"
 
-    # a second bias and filter, driven through 10 kOhm like the mixer
-    deck += "xbias_f vdd 0 vcm_f ib_tia_f ib_servo_f ib_lpf_f ib_cmp_f bias\n"
-    deck += "ediff_p fin_pd vcm_f vdiff 0 0.5\nediff_n fin_nd vcm_f vdiff 0 -0.5\nvdiff vdiff 0 0.05\n"
-    deck += "rfin_p fin_pd fin_p 10k\nrfin_n fin_nd fin_n 10k\n"
-    deck += ("xlpf_f vdd 0 fin_p fin_n fout_p fout_n vcm_f ib_lpf_f fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
-             "cf_load_p fout_p 0 0.5p\ncf_load_n fout_n 0 0.5p\n")
-    deck += code_sources("fd", 16, [f"fd{bit}" for bit in range(5)])
-    deck += decks.logic_source("fdh", "fd_half", 0)
-
-    control = [".control",
-               "dc vdiff -0.05 0.05 0.1",
-               "let out_diff = v(fout_p) - v(fout_n)", "let in_diff = v(fin_p) - v(fin_n)",
-               "let gain = (out_diff[1] - out_diff[0]) / (in_diff[1] - in_diff[0])",
-               'echo "trim filter_gain $&gain"']
+    control = [".control"]
     for code in MEASURED_CODES:
         for bit in range(5):
             level = TRIM_VDD if (code >> bit) & 1 else 0
             control.append(f"alter vgt{bit} dc = {level}")
         control += ["ac lin 1 1k 1k",
-                    "let z = real(v(xreceiver.tia_p) - v(xreceiver.tia_n))",
+                    "let z = real(v(tia_p) - v(tia_n))",
                     f'echo "trim z{code} $&z"']
     control += [".endc", ".end", ""]
     return deck + "\n".join(control)
+
+
+def filter_deck(sign):
+    """The filter's DC gain from two operating points, driven through 10 kOhm like the mixer."""
+    deck = decks.preamble(sign, "* gain trim: filter DC gain", temp=TRIM_TEMP, vdd=TRIM_VDD)
+    deck += "vdd vdd 0 {vdd}\n"
+    deck += "xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n"
+    deck += "ediff_p fin_pd vcm vdiff 0 0.5\nediff_n fin_nd vcm vdiff 0 -0.5\nvdiff vdiff 0 0.05\n"
+    deck += "rfin_p fin_pd fin_p 10k\nrfin_n fin_nd fin_n 10k\n"
+    deck += ("xlpf vdd 0 fin_p fin_n fout_p fout_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
+             "cload_p fout_p 0 6p\ncload_n fout_n 0 6p\n")
+    deck += code_sources("fd", 16, [f"fd{bit}" for bit in range(5)])
+    deck += decks.logic_source("fdh", "fd_half", 0)
+    deck += "\n".join([
+        ".control",
+        "dc vdiff -0.05 0.05 0.1",
+        "let out_diff = v(fout_p) - v(fout_n)", "let in_diff = v(fin_p) - v(fin_n)",
+        "let gain = (out_diff[1] - out_diff[0]) / (in_diff[1] - in_diff[0])",
+        'echo "trim filter_gain $&gain"',
+        ".endc", ".end", ""])
+    return deck
 
 
 def transient_deck(sign, code, tone_a, dc_a, name):
@@ -77,7 +83,7 @@ def transient_deck(sign, code, tone_a, dc_a, name):
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         "save v(out_p) v(out_n) v(xreceiver.tia_p) v(xreceiver.tia_n) i(vdd)",
-        f"tran 10u {STOP_S} 0 10u",
+        f"tran 20u {STOP_S} 0 20u",
         "let out_p = v(out_p)", "let out_n = v(out_n)",
         "let tia_p = v(xreceiver.tia_p)", "let tia_n = v(xreceiver.tia_n)",
         "let idd = -i(vdd)",
@@ -90,8 +96,13 @@ def main():
     sign = decks.Sign.from_environment()
 
     # gain trim at 27 C and 1.8 V for this process
-    log, cpu = decks.run(trim_deck(sign), sign.folder, "trim")
-    found = decks.values(log, "trim")
+    jobs = [decks.start(core_deck(sign), sign.folder, "trim_core"),
+            decks.start(filter_deck(sign), sign.folder, "trim_filter")]
+    found, cpu = {}, 0.0
+    for job in jobs:
+        log, seconds = decks.finish(job)
+        found.update(decks.values(log, "trim"))
+        cpu += seconds
     if "filter_gain" not in found:
         raise decks.BenchError("trim: no filter gain in the log")
     filter_gain = found["filter_gain"]

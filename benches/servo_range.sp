@@ -45,11 +45,13 @@ let bottom = 1000*(bottom_p + bottom_n - abs(bottom_p - bottom_n))/2
 let int_p = v(xdut.xservo.int_p)
 let int_n = v(xdut.xservo.int_n)
 let tail = 1000*v(xdut.xservo.stail)
+let tail_top = 1000*(v(xdut.xservo.stail) - v(xdut.xservo.tail_s) - @m.xdut.xservo.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
 echo "tia_dc_mv = $&tia_dc"
 echo "int_top_headroom_mv = $&top"
 echo "int_bottom_headroom_mv = $&bottom"
 echo "int_p_v = $&int_p"
 echo "int_n_v = $&int_n"
 echo "pair_tail_mv = $&tail"
+echo "tail_headroom_mv = $&tail_top"
 .endc
 .end

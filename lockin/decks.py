@@ -72,6 +72,17 @@ def reference_clock(frequency_hz, delay_s=0.0):
             "rref ref_drive ref 1k\n")
 
 
+# XSPICE bridges would otherwise cut trtol from 7 to 1 for the whole circuit, which more than
+# doubles the time points of a trim run without changing its result.
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+set xtrtol=7
+"""
+
+
 def run(deck_text, folder, name, timeout_s=1800):
     """Run one ngspice deck in batch mode, return (log text, CPU seconds)."""
     return finish(start(deck_text, folder, name), timeout_s)
@@ -80,6 +91,8 @@ def run(deck_text, folder, name, timeout_s=1800):
 def start(deck_text, folder, name):
     """Start one ngspice deck in the background; finish() collects it."""
     folder = Path(folder)
+    # one thread a run, and the kit's compatibility mode, as in signoff's own decks
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.cir").write_text(deck_text)
     with open(folder / f"{name}.stderr", "w") as stderr:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.cir", "-o", f"{name}.log"], cwd=folder,

@@ -1,6 +1,6 @@
 * Clocked comparator: two resistor-loaded preamplifier stages, StrongARM latch, SR hold
 
-.subckt comparator vdd vss in_p in_n clk ib_cmp out
+.subckt comparator vdd vss in_p in_n clk en ib_cmp out
 
 * tail mirror, 1 uA in, 2.5 uA to each stage
 xnd1 ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide unit, low Vdsat for the tails at ss_cold
@@ -39,9 +39,13 @@ xr2b1 vdd r2c vss sky130_fd_pr__res_high_po w=1 l=410
 xr2b2 r2c r2d vss sky130_fd_pr__res_high_po w=1 l=410
 xr2b3 r2d d2p vss sky130_fd_pr__res_high_po w=1 l=410
 
-* clock buffer
-xnc1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* clock gate, ck = clk and en
+* With en low the latch rests in precharge and the hold latch keeps the last decision, so the
+* comparator makes no kickback on the filter output while the receiver measures.
+xnc1 ckb clk ne vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, twice the inverter width
+xne1 ne en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpc1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpe1 ckb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnc2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpc2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 

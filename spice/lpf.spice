@@ -25,9 +25,9 @@ xc1_3 mid_n mid_p sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ unit
 xc2_0 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ C2 is two units for Q = 0.707
 xc2_1 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ unit
 
-* DAC reference, 36 nA into 16 unit widths
-xmdr1 vbd vbp dr1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=20 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 0.18 of the 0.2 uA vbp diode, sets the 2.0 mV step
-xmdr2 dr1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=20 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ stack
+* DAC reference, 32 nA into 16 unit widths
+xmdr1 vbd vbp dr1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.56 l=20 ad=0.45 as=0.45 pd=3.7 ps=3.7 $ 0.156 of the 0.2 uA vbp diode, sets the 2.0 mV step
+xmdr2 dr1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.56 l=20 ad=0.45 as=0.45 pd=3.7 ps=3.7 $ stack
 xmdr3 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 16 unit widths, unit current near 2 nA
 
 * code units, pulled from the fb load that lowers out_p - out_n

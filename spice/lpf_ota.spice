@@ -3,69 +3,126 @@
 * Unit transconductor, about 16 nS at tt from in_p - in_n to the current into out_p (out of out_n).
 * The CMFB senses cm_p/cm_n, which the filter ties to out_p/out_n.
 * trim_p/trim_n are the load diodes, where the offset DAC pulls its current.
+* The current-setting devices are large and run the mirrors well above weak inversion, because a branch
+* current error reaches the input multiplied by the branch current over Gm, about 1 V.
 .subckt lpf_ota vdd vss in_p in_n out_p out_n vcm cm_p cm_n trim_p trim_n vbn vbp vbnc vbpc
 
 * input pair and degeneration
-xm1 trim_p in_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6 $ lvt and W/L 50 keep the source above 0.15 V at 0.51 V in, ss_cold
-xm2 trim_n in_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6 $ matched to xm1
+xm1 trim_p in_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=300 l=2 ad=87 as=87 pd=600.58 ps=600.58 $ lvt and W/L 150 keep the tails and the loads in saturation at 0.6 V in, ss_cold
+xm2 trim_n in_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=300 l=2 ad=87 as=87 pd=600.58 ps=600.58 $ matched to xm1
 xrdeg_p src_p deg_mid vss sky130_fd_pr__res_high_po w=0.35 l=920 $ 1.7 MOhm in all sets I0 R near 1.1 V for 0.6 V of linear range
 xrdeg_n src_n deg_mid vss sky130_fd_pr__res_high_po w=0.35 l=920 $ second half, keeps both sources loaded alike
 
 * tails, 0.6 uA each
-xmt1 src_p vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 0.6 of the 10/20 bias diode, near weak inversion for a low VDS
-xmt2 src_n vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matched to xmt1
+xmt1_1 tp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ W/L 40/40 in weak inversion for 0.08 V of headroom, area 1600 for 0.12% matching
+xmt1_2 src_p vbn tp1 vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmt2_1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xmt1
+xmt2_2 src_n vbn tn1 vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * load diodes
-xmp1 trim_p trim_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=20 ad=6.09 as=6.09 pd=42.6 ps=42.6 $ lvt because a standard PMOS diode needs 1.2 V, 28 times the output W/L, the longer output has the lower current density
-xmp2 trim_n trim_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=20 ad=6.09 as=6.09 pd=42.6 ps=42.6 $ matched to xmp1
+xmp1_1 lp1 trim_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lvt for 0.9 V at ss_cold, W/L 30/80 puts the mirror near 1.6 uA a square
+xmp1_2 lp2 trim_p lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmp1_3 lp3 trim_p lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmp1_4 trim_p trim_p lp3 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmp2_1 ln1 trim_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xmp1
+xmp2_2 ln2 trim_n ln1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmp2_3 ln3 trim_n ln2 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmp2_4 trim_n trim_n ln3 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* output sources, current divided by about 28
-xmsp1 sp1 trim_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L 3/80 in four, about 16 nA, sets Gm with the 1.7 MOhm
-xmsp2 sp2 trim_p sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack
-xmsp3 sp3 trim_p sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack
-xmsp4 casp_p trim_p sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack
-xmcp_p out_p vbpc casp_p vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode, W/L 2 leaves the long source 0.3 V
-xmsn1 sn1 trim_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xmsp1
-xmsn2 sn2 trim_n sn1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack
-xmsn3 sn3 trim_n sn2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack
-xmsn4 casp_n trim_n sn3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack
+* output sources, current divided by 26
+xmsp1 sp1 trim_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ W/L 5.2/360 at the load density, area 1872 holds the side error near 0.25%
+xmsp2 sp2 trim_p sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp3 sp3 trim_p sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp4 sp4 trim_p sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp5 sp5 trim_p sp4 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp6 sp6 trim_p sp5 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp7 sp7 trim_p sp6 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp8 sp8 trim_p sp7 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp9 sp9 trim_p sp8 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp10 sp10 trim_p sp9 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp11 sp11 trim_p sp10 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp12 sp12 trim_p sp11 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp13 sp13 trim_p sp12 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp14 sp14 trim_p sp13 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp15 sp15 trim_p sp14 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp16 sp16 trim_p sp15 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp17 sp17 trim_p sp16 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsp18 casp_p trim_p sp17 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmcp_p out_p vbpc casp_p vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode, W/L 2 leaves the long source 0.35 V
+xmsn1 sn1 trim_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ matched to xmsp1
+xmsn2 sn2 trim_n sn1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn3 sn3 trim_n sn2 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn4 sn4 trim_n sn3 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn5 sn5 trim_n sn4 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn6 sn6 trim_n sn5 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn7 sn7 trim_n sn6 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn8 sn8 trim_n sn7 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn9 sn9 trim_n sn8 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn10 sn10 trim_n sn9 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn11 sn11 trim_n sn10 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn12 sn12 trim_n sn11 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn13 sn13 trim_n sn12 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn14 sn14 trim_n sn13 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn15 sn15 trim_n sn14 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn16 sn16 trim_n sn15 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn17 sn17 trim_n sn16 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsn18 casp_n trim_n sn17 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xmcp_n out_n vbpc casp_n vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to xmcp_p
 
 * output sinks, set by the CMFB
-xmkp1 kp1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ W/L 1.6/80 in four, matches the 21 nA sources at 50 nA in the CMFB diode
-xmkp2 kp2 cmfb kp1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ stack
-xmkp3 kp3 cmfb kp2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ stack
-xmkp4 casn_p cmfb kp3 vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ stack
-xmcn_p out_p vbnc casn_p vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode, W/L 2 leaves the long source 0.3 V
-xmkn1 kn1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ matched to xmkp1
-xmkn2 kn2 cmfb kn1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ stack
-xmkn3 kn3 cmfb kn2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ stack
-xmkn4 casn_n cmfb kn3 vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ stack
+xmkp1 kp1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/260 in strong inversion, copies 0.23 of the CMFB diode
+xmkp2 kp2 cmfb kp1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp3 kp3 cmfb kp2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp4 kp4 cmfb kp3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp5 kp5 cmfb kp4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp6 kp6 cmfb kp5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp7 kp7 cmfb kp6 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp8 kp8 cmfb kp7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp9 kp9 cmfb kp8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp10 kp10 cmfb kp9 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp11 kp11 cmfb kp10 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp12 kp12 cmfb kp11 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp13 casn_p cmfb kp12 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcn_p out_p vbnc casn_p vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode, W/L 2 leaves the long sink 0.3 V
+xmkn1 kn1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xmkp1
+xmkn2 kn2 cmfb kn1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn3 kn3 cmfb kn2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn4 kn4 cmfb kn3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn5 kn5 cmfb kn4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn6 kn6 cmfb kn5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn7 kn7 cmfb kn6 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn8 kn8 cmfb kn7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn9 kn9 cmfb kn8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn10 kn10 cmfb kn9 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn11 kn11 cmfb kn10 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn12 kn12 cmfb kn11 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn13 casn_n cmfb kn12 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcn_n out_n vbnc casn_n vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to xmcn_p
 
 * CMFB, two PMOS pairs against vcm
-xmct_a cma vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 50 nA, 1/4 of the vbp diode
-xmca1 vss cm_p cma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail saturated at 0.81 V, W/L 0.5 lowers the CM loop gain
+xmct_a cma vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 100 nA, half of the vbp diode
+xmca1 vss cm_p cma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail saturated at 0.81 V
 xmca2 cmfb vcm cma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmca1
-xmct_b cmb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ matched to xmct_a
+xmct_b cmb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matched to xmct_a
 xmcb1 vss cm_n cmb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmca1
 xmcb2 cmfb vcm cmb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmca1
-xmcd1 cmfb cmfb cd1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ diode for the 50 nA from the vcm side, the sinks copy about 0.4
-xmcd2 cd1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ stack
+xmcd1 cd1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the 100 nA from the vcm side, W/L 1/60 so the sinks copy about 0.23
+xmcd2 cd2 cmfb cd1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcd3 cmfb cmfb cd2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CM loop compensation
-* The sink gates put a pole near 80 kHz on cmfb, so each output gets 1 pF to ground to hold the CM crossover well below it.
-xccm_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xccm_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The long sinks put a pole near 40 kHz on cmfb, so each output gets 2 pF to ground to hold the CM crossover well below it.
+xccm_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xccm_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * estimated wire loads
-cw_srcp src_p vss 20f
-cw_srcn src_n vss 20f
-cw_trimp trim_p vss 30f
-cw_trimn trim_n vss 30f
-cw_outp out_p vss 15f
-cw_outn out_n vss 15f
-cw_cmfb cmfb vss 15f
+cw_srcp src_p vss 40f
+cw_srcn src_n vss 40f
+cw_trimp trim_p vss 60f
+cw_trimn trim_n vss 60f
+cw_outp out_p vss 20f
+cw_outn out_n vss 20f
+cw_cmfb cmfb vss 30f
 .ends lpf_ota
 
 
@@ -73,24 +130,27 @@ cw_cmfb cmfb vss 15f
 .subckt lpf_bias vdd vss vbn vbp vbnc vbpc
 
 * NMOS reference
-xmb1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ takes ib_lpf
+xmb1_1 b11 vbn vss vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58 $ takes ib_lpf, same L and density as the tails
+xmb1_2 vbn vbn b11 vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58
 
 * PMOS reference, 0.2 uA
-xmb3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/5 of the reference
-xmb5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ CMFB tails copy 1/4 of it
+xmb3_1 b31 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38 $ 1/5 of the reference
+xmb3_2 vbp vbn b31 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ CMFB tails copy half of it
 
 * NMOS cascode gate
 xmb6 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 50 nA
-xmb7 vbnc vbnc b7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ W/L 0.5/40 puts vbnc 0.3 V above the cascode VGS
-xmb7b b7 vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ stack
+xmb7_1 b71 vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 0.5/40 leaves the long sinks about 0.27 V
+xmb7_2 vbnc vbnc b71 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS cascode gate
-xmb8 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA
-xmb10 vbpc vbpc b10 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ W/L 0.5/40 leaves the output sources 0.3 V
-xmb10b b10 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ stack
+xmb8_1 b81 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ 0.1 uA
+xmb8_2 vbpc vbn b81 vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb10_1 b101 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 0.5/40 leaves the output sources about 0.35 V
+xmb10_2 vbpc vbpc b101 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * estimated wire loads
-cw_vbn vbn vss 50f
+cw_vbn vbn vss 80f
 cw_vbp vbp vss 50f
 cw_vbnc vbnc vss 30f
 cw_vbpc vbpc vss 30f

@@ -15,7 +15,8 @@ xmixer vdd vss ref tia_p tia_n mix_p mix_n mixer
 
 xlpf vdd vss mix_p mix_n out_p out_n vcm ib_lpf dac0 dac1 dac2 dac3 dac4 dac_half lpf
 
-xcomparator vdd vss out_p out_n ref ib_cmp cmp_out comparator
+* the comparator is clocked only while a trim searches (dac_half high)
+xcomparator vdd vss out_p out_n ref dac_half ib_cmp cmp_out comparator
 
 * estimated wire loads between blocks
 cw_tia_p tia_p vss 40f

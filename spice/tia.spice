@@ -3,37 +3,37 @@
 .subckt tia vdd vss in_p in_n tia_p tia_n fb_p fb_n vcm ib_tia gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
 
 * bias
-xmb ib_tia ib_tia vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA reference diode, long L for matching
-xm5 tail ib_tia vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 20 uA input tail
-xm8 tia_p ib_tia vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 30 uA output sink
-xm9 tia_n ib_tia vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 30 uA output sink
-xmc5 ctail ib_tia vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 5.5 uA, xm5 runs at a lower Vds than the reference and this keeps the ratio to xm3 at 4
+xmb ib_tia ib_tia vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA reference diode, long L for matching
+xm5 tail ib_tia vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA input tail
+xm8 tia_p ib_tia vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 30 uA output sink
+xm9 tia_n ib_tia vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 30 uA output sink
+xmc5 ctail ib_tia vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 5.5 uA, xm5 runs at a lower Vds than the reference and this keeps the ratio to xm3 at 4
 
 * input pair
-xm1 x_p in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; low Vt keeps the tail saturated at vcm 0.81 V, area for flicker
+xm1 x_p in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low Vt keeps the tail saturated at vcm 0.81 V, area for flicker
 xm2 x_n in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm3 x_p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 4x the CMFB diode
-xm4 x_n cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 4x the CMFB diode
+xm3 x_p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x the CMFB diode
+xm4 x_n cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x the CMFB diode
 
 * output stage
-xm6 tia_p x_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; gm about 400 uS puts p2 near 5 MHz
-xm7 tia_n x_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; gm about 400 uS puts p2 near 5 MHz
+xm6 tia_p x_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm about 400 uS puts p2 near 5 MHz
+xm7 tia_n x_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm about 400 uS puts p2 near 5 MHz
 
 * Miller compensation
 xcc_p z_p x_p sky130_fd_pr__cap_mim_m3_1 w=65 l=65
-xrz_p tia_p z_p vss sky130_fd_pr__res_high_po w=1 l=12
+xrz_p tia_p z_p vss sky130_fd_pr__res_high_po w=1 l=20 $ 7.4 kOhm puts the zero near 4 MHz, above the crossover, for margin at ff_hot
 xcc_n z_n x_n sky130_fd_pr__cap_mim_m3_1 w=65 l=65
-xrz_n tia_n z_n vss sky130_fd_pr__res_high_po w=1 l=12
+xrz_n tia_n z_n vss sky130_fd_pr__res_high_po w=1 l=20
 
 * CMFB on the far end of the probe
 xra_p fb_p cms vss sky130_fd_pr__res_high_po w=0.35 l=100
 xra_n fb_n cms vss sky130_fd_pr__res_high_po w=0.35 l=100
-xmc1 cmc cms cs1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; senses the output average
-xmc2 cmd vcm cs2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; gate only on vcm
-xrc1 cs1 ctail vss sky130_fd_pr__res_high_po w=0.35 l=29.21 ; 30 kOhm cuts the CM loop gain 3x, crossing below the output pole
+xmc1 cmc cms cs1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ senses the output average
+xmc2 cmd vcm cs2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gate only on vcm
+xrc1 cs1 ctail vss sky130_fd_pr__res_high_po w=0.35 l=29.21 $ 30 kOhm cuts the CM loop gain 3x, crossing below the output pole
 xrc2 cs2 ctail vss sky130_fd_pr__res_high_po w=0.35 l=29.21
-xmc3 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirrors into xm3 and xm4
-xmc4 cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; balances xmc3
+xmc3 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrors into xm3 and xm4
+xmc4 cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances xmc3
 
 * feedback, fb_n to in_p
 xrb_p fb_n r5_p vss sky130_fd_pr__res_high_po w=1 l=98.41

@@ -1,0 +1,96 @@
+# goa-lockin-receiver
+
+A single-phase analog lock-in receiver for a fiber-optic refractive-index sensor on SKY130. It
+sits next to a floating photodiode and turns the photodiode's modulated current (a tone of 100 Hz
+to 2 kHz, up to 5 uA peak, riding on up to 10 uA of DC) into a differential DC voltage with a
+conversion gain of 100 kOhm, so a 1 uA tone in phase with the reference gives 100 mV. It runs from
+one supply of 1.62 to 1.98 V over -20 to 85 C.
+
+A fully differential transimpedance amplifier (TIA) converts the current. A DC servo senses the
+TIA output and sinks the DC photocurrent at the TIA inputs through a degenerated steering pair,
+so only the tone reaches the TIA output. A passive CMOS mixer commutates the TIA output with the
+reference clock and a second-order gm-C filter keeps the DC term. A beta-multiplier bias feeds
+every block, and a 5-bit successive-approximation trim nulls the output offset with the
+modulation off.
+
+```
+            +---------- servo: low-gm OTA + MIM integrator, degenerated steering pair <-----+
+            |                                                                              |
+            v                                                                              |
+ in_p --+--[ tia: two-stage Miller, Rf||Cf, CMFB on fb, gain trim ]-------------------------+--[ mixer ]--[ lpf ]-- out_p/out_n
+ in_n --+                                                                                       ^          |   ^
+ (photodiode between in_p and in_n)                                                    ref -----+   comparator  offset DAC
+ bias: beta multiplier, start-up, mirrors, vcm divider                                 offset_trim (SAR) <-+   |
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor level, kit models, junction areas and
+estimated wire loads). None comes from an extracted layout yet, because the core is not drawn.
+
+RESULTS_TABLE
+
+The whole list of rows, with what is still open, is printed by `make test` at its end, and the
+open items are in `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine. It judges every
+locked row of the specification at the tt, ss_cold and ff_hot corners and over the mismatch
+seeds. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, so the design is not signed off.
+
+## Quick start
+
+On a fresh machine with ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and Python 3
+with NumPy and pytest:
+
+```
+make typ     # the whole receiver at typical: 1 kHz, 1 uA tone on 10 uA DC, 20 pF photodiode
+make test    # pytest, then signoff run on every configuration in signoff/
+```
+
+`make corners` repeats the receiver at every corner and runs the offset trim over the mismatch
+seeds, and `make trim` runs the offset-trim logic's own testbench in Icarus.
+
+## Receiver ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in_p, in_n | analog in | photodiode anode and cathode; DC leaves the anode into in_p |
+| ref | digital in | reference clock, 100 Hz to 2 kHz, 50% duty |
+| out_p, out_n | analog out | demodulated output, common mode at vdd/2; positive when ref is high while the tone flows into in_p |
+| gain_trim0 to gain_trim4 | digital in | gain code, static; 1.25% of the transimpedance a step, code 14 nominal |
+| cmp_out | digital out | comparator decision, to the offset-trim logic |
+| dac0 to dac4, dac_half | digital in | offset code and half step, from the offset-trim logic |
+
+The offset-trim logic (`rtl/offset_trim.sv`) is a separate digital block clocked by ref.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | ref |
+| rst_n | in | asynchronous reset to code 16 with the half step off |
+| trim_start | in | a rising edge starts a trim; hold it high for at least two ref periods |
+| trim_wait[1:0] | in | 16, 32, 64 or 128 ref cycles for each decision; pick at least 45 ms |
+| comp | in | cmp_out |
+| offset_code[4:0] | out | to dac4..dac0; a higher code lowers out_p - out_n by about 2.0 mV at 27 C |
+| half_step | out | to dac_half; on only while a trim searches |
+| trim_done | out | high when the held code is final; valid three ref periods after trim_start rises |
+
+A trim is run with the modulation off and ref at 500 Hz or faster, whatever the measurement
+frequency, because at lower rates the chopped TIA residual still ripples at the comparator. A
+trim takes 6 x trim_wait + 3 ref periods: one settling interval at code 16 and one interval for
+each bit. A rising edge of trim_start during a trim restarts it from code 16.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| spice/ | one block a file: bias, tia, servo, core, mixer, lpf_ota, lpf, comparator, receiver |
+| rtl/ | offset_trim.sv and its d_cosim wrapper |
+| benches/ | ngspice decks, the command benches in Python, and the logic testbench |
+| lockin/ | demodulation extractor, gain-trim search, deck helpers |
+| signoff/ | the locked limits, lockin.toml and pending |
+| tests/ | pytest; faults/ holds the planted-bug patches |
+| doc/ | design review, design failures |
