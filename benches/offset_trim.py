@@ -85,7 +85,7 @@ def trim_deck(sign):
 def main():
     sign = decks.Sign.from_environment()
     compile_logic(sign.folder)
-    _, cpu = decks.run(trim_deck(sign), sign.folder, "trim")
+    _, cpu = decks.run(trim_deck(sign), sign.folder, "trim", timeout_s=3300)
     print(f"cpu_trim_s = {cpu:.1f}")
 
     data = demod.read_wrdata(sign.folder / "trim.txt", ["time", "out_p", "out_n", "done", "c0", "c1", "c2", "c3", "c4"])

@@ -134,8 +134,8 @@ def main():
     print(f"vout_mv = {vout['in_phase'] * 1e3:.3f}")
     print(f"vout_inverted_mv = {vout['inverted'] * 1e3:.3f}")
     print(f"gain_kohm = {(vout['in_phase'] - vout['inverted']) / (2 * TONE_A) / 1e3:.3f}")
-    print(f"dc_shift_pct = {abs(vout['in_phase'] - vout['no_dc']) / FULL_SCALE_V * 100:.4f}")
-    print(f"tia_dc_mv = {abs(tia_dc) * 1e3:.3f}")
+    print(f"dc_shift_pct = {abs(vout['in_phase'] - vout['no_dc']) / FULL_SCALE_V * 100:.4g}")
+    print(f"tia_dc_mv = {abs(tia_dc) * 1e3:.4g}")
     print(f"idd_ua = {idd * 1e6:.2f}")
 
 

@@ -40,6 +40,117 @@ StrongARM stuck at balance in simulation
    cannot follow, so it hung at its balance point and decided at random. The tail is now a 1 uA
    current source and each output carries 50 fF of MIM.
 
+Comparator cost in long transients
+   Latching at every reference edge doubled the cost of a whole-receiver transient, and a faster
+   latch could not be followed at nanosecond steps. The clock is now gated with dac_half, so the
+   comparator is clocked only while a trim searches and rests in precharge otherwise.
+
+TIA and servo
+-------------
+
+Standard-Vt PMOS without headroom
+   A pfet_01v8 at L 2 needs about 1.25 V of VSG for 1 uA a square at tt (1.32 V at ss_cold), which
+   leaves nothing at 1.62 V. Every analog PMOS of the core is pfet_01v8_lvt.
+
+Narrow long devices fail the model check
+   nfet_01v8 of W 0.42 and L 20 is fatal at ss (Pclm not positive). Narrow devices use W 0.5.
+
+Servo locked up at power-up
+   The integrator common mode stuck low, the pair tail starved and the TIA inputs sat at
+   vcm + 0.4 V, because the most the integrator's CMFB could source only equalled the saturated
+   differential sink. The CMFB tail is now 160 nA, several times the output-branch current.
+
+Weak-inversion mirror ratios off by 3 to 5
+   Mirrors between W 0.5 and wide devices missed their design currents in weak inversion. The
+   ratios were set by simulation, and the CMFB range was widened to absorb what is left.
+
+Integrator gain too low
+   The lvt PMOS output devices changed current by 13 to 24% over 0.33 V, which left 40 to 85 mV
+   at the TIA output. Weak-inversion cascodes biased about 0.13 V from the output devices bring
+   the residual to 1 to 3 mV.
+
+TIA common-mode loop at 34 degrees
+   The CM loop crossed at 2.6 MHz. A 30 kOhm degeneration in the CMFB pair brings the CM margin to
+   72 to 86 degrees.
+
+TIA output common mode 77 mV off
+   The CMFB tail did not match the ratio of the output stage. Widening it to 5.5 uA brings the
+   error under 11 mV.
+
+Input noise of 7.2 pA/rtHz
+   Flicker from the reference legs reached the pair's tail, and an unequal pair turns a part of
+   its tail noise into a difference. The tail now mirrors ib_servo straight through a degenerated
+   replica, the pair is W 128 L 3, and 1 pF on each integrator output limits the common-mode swing
+   that the unequal pair converts. Noise is 1.6 to 2.4 pA/rtHz over the corners.
+
+Gate RC filter too small to matter
+   An RC of 240 kOhm and 10 pF on the tail gates is 2.4 us, far from a pole below 1 kHz. It was
+   dropped in favour of the mirror above.
+
+More source degeneration starved the reference
+   0.45 V of source degeneration left the PMOS reference leg in triode at ss_cold (VDS 28 mV).
+   The sources keep 0.3 V.
+
+Tail to source ratio drifted with width
+   A single wide tail resistor drifted 2 to 4% against the sources over the corners because of the
+   res_high_po narrow-width correction. The tail resistor is eight repeated units of the sources'
+   width.
+
+Pair of L 4 broke the receiver's operating point
+   With a W 128 L 4 pair the receiver's DC operating point stopped converging. L 3 converges, at a
+   cost of 0.04 pA/rtHz.
+
+Filter
+------
+
+Standard PMOS diodes put the input pair in triode
+   A long pfet_01v8 diode needs about 1.2 V at 0.6 uA. The loads and outputs are lvt PMOS.
+
+No model for long devices
+   Devices longer than 20 um have no model bin. Long devices are series stacks of L 20.
+
+Unit gain read low in the bench
+   A 1e15 H DC-feedback inductor loaded the 1 TOhm output at 1 uHz and read a gain of 136 to 297.
+   The bench uses 1e21 H.
+
+CM phase margin of 10 degrees between the integrators
+   Three CMFB loops in parallel with the sink gates put a pole near 80 kHz. Small CMFB pairs and
+   MIM from each output to ground give 59 to 72 degrees.
+
+Untrimmed offset of 12 mV sigma
+   Every error of an output branch current reaches the input multiplied by about I/Gm, or 1 V, and
+   the 21 nA branches were set by small lvt mirrors. Larger tails, loads, sources and sinks run in
+   strong inversion bring the output sigma to 4.7 mV at tt over 32 seeds.
+
+DAC step rose after the bias mirrors were rebuilt
+   The PMOS reference moved from 169 to 202 nA once the short-length ratio error was gone, and the
+   step read 2.31 mV. The DAC reference is W 1.56, for 2.04 mV.
+
+f0 fell to 27.9 Hz
+   Unit Gm dropped 4% and the CM caps add to the filter's capacitance. The output sources went from
+   W 4.8 to W 5.2.
+
+Benches
+-------
+
+Figures read from meas lines
+   meas prints ``name = value`` lines, which the sign-off reads as figures. The benches send
+   meas output to /dev/null or compute the crossings in the control block.
+
+Noise vectors in V/rtHz
+   ngspice reports noise densities as root values unless ``set sqrnoise`` is on, so the first
+   noise figures were wrong by the square. The noise bench sets it before ``.noise``.
+
+Trim start lost in the synchroniser
+   The offset-trim bench raised trim_start on a reference edge, and the logic bridges passed an
+   unknown level during each input's swing, so the synchroniser held X and never saw the edge. The
+   bridges now have one threshold and the start rises between reference edges.
+
+Gain-trim search hung on operating points
+   The whole receiver's operating point needed true gmin stepping, about a minute each, and one of
+   the codes fell back to a transient operating point. The core's transimpedance and the filter's
+   DC gain are now found in two small decks.
+
 SPICE comments
 --------------
 
