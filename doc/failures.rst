@@ -45,6 +45,12 @@ Comparator cost in long transients
    latch could not be followed at nanosecond steps. The clock is now gated with dac_half, so the
    comparator is clocked only while a trim searches and rests in precharge otherwise.
 
+Hold latch flipped by the simulator
+   In the whole receiver the trim held a code one step off, because the comparator read high at
+   -0.95 mV. The SR hold latch's q and qb carried only 2 fF, below ngspice's chgtol, so the step
+   control crossed the clock edge in 2 ns steps and landed the pair in the other state with no
+   input. Each of q and qb now carries 50 fF of MIM.
+
 TIA and servo
 -------------
 

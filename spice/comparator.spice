@@ -82,6 +82,8 @@ xnsb rb xn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xpsb rb xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * SR hold, NOR pair, q set by sb high
+* q and qb carry 50 fF each so that the pair keeps its state in simulation. With wire load alone their
+* charge is below chgtol, ngspice crosses the clock edge in 2 ns steps and can land the pair in the other state.
 xnqa q rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnqb q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpqa pq rb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ series pull-up, twice the inverter PMOS
@@ -90,6 +92,8 @@ xnba qb sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xnbb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpba pqb sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpbb qb q pqb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, above chgtol so the step control sees the node
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * output
 xno out qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
