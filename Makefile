@@ -4,7 +4,7 @@ CONFIG := signoff/lockin.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners trim test pytest signoff
+.PHONY: typ corners trim review test pytest signoff
 
 # whole receiver at typical: 1 kHz, 1 uA tone on 10 uA DC, 20 pF photodiode
 typ:
@@ -14,6 +14,12 @@ typ:
 corners:
 	$(SIGNOFF) sim $(CONFIG) receiver
 	$(SIGNOFF) sim $(CONFIG) offset_trim --samples 8
+
+# review cases with no row: servo range at 12 uA, core power-up, filter DC gain and unit gain
+review:
+	$(SIGNOFF) sim $(CONFIG) servo_range
+	$(SIGNOFF) sim $(CONFIG) core_powerup
+	$(SIGNOFF) sim $(CONFIG) lpf_gain
 
 # offset-trim logic in Icarus
 trim:

@@ -4,7 +4,9 @@ Design review
 The plan of the receiver was reviewed against the specification before any circuit was drawn, by
 calculation only. A second review of the plan added six cases (S1 to S6). Each finding below gives
 the case that fails, how much it matters, what we changed, and the run that now covers it. Benches
-named here are entries of ``signoff/lockin.toml`` unless a make target is given.
+named here are entries of ``signoff/lockin.toml``. The sign-off run (``make test``) runs every bench
+that a row uses; servo_range, core_powerup and lpf_gain have no row, so ``make review`` runs them at
+every corner and CI does not.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +30,8 @@ named here are entries of ``signoff/lockin.toml`` unless a make target is given.
      - The biquad's DC gain is 2/(1 + 3/A + 6/A^2), so a unit gain A of 12 to 40 gives 1.56 to 1.90.
      - Cascoded unit outputs with A of at least 1000, and the gain trim uses the filter's measured
        DC gain.
-     - lpf_gain prints dc_gain and unit_gain_a at every corner; receiver prints filter_dc_gain
+     - lpf_gain prints dc_gain and unit_gain_a at every corner (make review); receiver prints
+       filter_dc_gain
    * - R3 CM loop not broken
      - tia_cm_phase_margin unmeasurable
      - With the CMFB sensing the op-amp outputs, a probe between tia and fb leaves the CM loop
@@ -39,8 +42,8 @@ named here are entries of ``signoff/lockin.toml`` unless a make target is given.
      - misses the 10 uA requirement
      - Sources of 12 uA at tt fall to 7 to 9 uA at ss_cold, so the DC is not held.
      - Degenerated sources of at least 12 uA at every corner.
-     - servo_range steps the DC to 12 uA and prints tia_dc_mv and the integrator headroom;
-       dc_residual
+     - servo_range steps the DC to 12 uA and prints tia_dc_mv and the integrator headroom
+       (make review); dc_residual
    * - R5 Power-up saturates the TIA
      - demod and conversion_gain fail after a power-up
      - Sources come up before the sinks, so 12 uA a side flows through Rf and pushes the inputs
@@ -48,6 +51,7 @@ named here are entries of ``signoff/lockin.toml`` unless a make target is given.
      - The sink is a degenerated steering pair whose tail replicates both sources and comes up with
        them.
      - core_powerup prints the settling time of the TIA output and common modes with 10 uA of DC
+       (make review)
    * - R6 Integrator noise left out
      - fails input_noise
      - The OTA's output noise on the integrator cap reaches the sinks almost unattenuated at 1 kHz.
@@ -94,7 +98,8 @@ named here are entries of ``signoff/lockin.toml`` unless a make target is given.
      - With the outputs at 0 V the sources' current can hold the inputs below the input pair's
        range.
      - The core power-up run starts from zero supply with 10 uA of DC.
-     - core_powerup; a whole-receiver supply ramp at 0 and 10 uA is not built yet (pending)
+     - core_powerup (make review); a whole-receiver supply ramp at 0 and 10 uA is not built yet
+       (pending)
    * - S3 Trim at 100 Hz samples ripple
      - offset after trim at 100 Hz
      - At 100 Hz the chopped TIA residual leaves about 1 mV of ripple at the latch edge.
@@ -109,8 +114,11 @@ named here are entries of ``signoff/lockin.toml`` unless a make target is given.
    * - S5 DAC step error unbudgeted
      - trimmed offset at 85 C
      - A binary DAC with 4% unit mismatch has a 15 to 16 step error of 0.22 LSB sigma.
-     - Budgeted at under 0.25 LSB by the DAC's unit matching; the lsb and half step are printed.
-     - lpf_gain prints lsb_mv and half_mv; offset_mismatch over the 8 seeds
+     - We kept the 2.0 mV LSB and made the DAC units long (W 2, L 20) so the code 15 to 16 step
+       errs by 0.08 to 0.12 LSB sigma over seeded operating points of the filter at the three
+       corners. The filter's own untrimmed sigma came down to 4.7 mV at tt over 32 seeds.
+     - lpf_gain prints lsb_mv and half_mv at every corner; offset_mismatch and trim_range over
+       the 8 seeds; the seeded step errors come from design runs outside CI
    * - S6 trim_start handshake undefined
      - trim never finishes, or a stale trim_done
      - Sampling the level restarts on every edge while a host holds the request, and a pulse

@@ -28,7 +28,33 @@ modulation off.
 Every figure below comes from the schematic (transistor level, kit models, junction areas and
 estimated wire loads). None comes from an extracted layout yet, because the core is not drawn.
 
-RESULTS_TABLE
+The figures were made by the sign-off run (`make test`) of this revision's circuits in a clean
+clone on 2026-12-22. The gain code is found at 27 C and 1.8 V for each process and then held.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Demodulated output, 1 uA tone on 10 uA DC | 95 to 105 mV at tt, 90 to 110 mV | 98.79 mV | 97.84 mV | 102.00 mV |
+| Conversion gain | 95 to 105 kOhm | 98.81 kOhm | 97.85 kOhm | 102.06 kOhm |
+| Gain code chosen | | 13 | 4 | 26 |
+| Output shift from 10 uA DC | 0.5 %FS | under 0.001 %FS | 0.0009 %FS | under 0.001 %FS |
+| DC left at the TIA output, 10 uA DC | 30 mV | 0.035 mV | 0.042 mV | 0.015 mV |
+| Supply current | 220 uA at tt | 167.8 uA | | |
+| Offset after trim | 2 mV | 0.017 mV | 0.004 mV | 0.055 mV |
+| Offset after trim, 8 seeds at tt | 2 mV | worst 1.08 mV | | |
+| Untrimmed offset, 8 seeds at tt | reported | -10.1 to +8.1 mV | | |
+| Trim codes left to the range end, 8 seeds | 1 LSB | least 11 | | |
+| Input noise at 1 kHz (.noise estimate) | 3 pA/rtHz | 1.92 | 1.62 | 2.36 |
+| TIA phase margin, DM / CM | 55 / 45 deg | 74.4 / 79.7 | 83.4 / 86.1 | 66.3 / 72.2 |
+| Servo loop corner | 7 Hz | 2.58 Hz | 1.58 Hz | 4.11 Hz |
+| Servo phase margin | 45 deg | 90.1 | 90.1 | 90.1 |
+| Filter CM phase margin (two nodes) | 45 deg | 61.8 / 67.6 | 67.7 / 72.1 | 58.9 / 65.6 |
+| Bias start-up after a 10 us ramp | 50 us | 10.0 us | 10.4 us | 10.0 us |
+
+The offset-trim logic passes its own testbench (74 checks, no failure, no unknown output after
+reset). The error-and-noise model, the logic's OpenROAD flow and the drawn core are not built yet,
+so the model agreement, the linearity stretch row and the logic's slack and routing rows are open.
+Each whole-receiver transient of 150 ms takes 296 to 427 CPU seconds here, above the 2 minutes
+we aim for, and a trim run about 21 to 24 CPU minutes.
 
 The whole list of rows, with what is still open, is printed by `make test` at its end, and the
 open items are in `signoff/pending`.
