@@ -46,8 +46,19 @@ xunit vdd 0 ua_p ua_n oa_p oa_n vcm oa_p oa_n ta_p ta_n ib_a vbp_a vbnc_a vbpc_a
 ca_op oa_p 0 45p
 ca_on oa_n 0 45p
 
+* the small unit of the second integrator and damping, held the same way
+ibias_b vdd ib_b 1u
+xbias_b vdd 0 ib_b vbp_b vbnc_b vbpc_b lpf_bias
+cb_p ga ub_p 1
+cb_n 0 ub_n 1
+lb_p ub_p ob_n 1e21
+lb_n ub_n ob_p 1e21
+xunit_small vdd 0 ub_p ub_n ob_p ob_n vcm ob_p ob_n tb_p tb_n ib_b vbp_b vbnc_b vbpc_b lpf_ota_small
+cb_op ob_p 0 45p
+cb_on ob_n 0 45p
+
 .control
-save out_p out_n oa_p oa_n
+save out_p out_n oa_p oa_n ob_p ob_n
 
 op
 let vout = v(out_p) - v(out_n)
@@ -79,6 +90,9 @@ ac dec 20 1e-6 1e-5
 let a = mag(v(oa_p) - v(oa_n))
 let unita = a[0]
 echo "unit_gain_a = $&unita"
+let b = mag(v(ob_p) - v(ob_n))
+let unitb = b[0]
+echo "unit_gain_a_small = $&unitb"
 
 ac dec 50 1 300
 let ph = 180 / pi * cph(v(out_p) - v(out_n))

@@ -12,8 +12,8 @@ rsw_n vcm in_n 10k
 xin_a vdd 0 in_p in_n mid_p mid_n vcm s1_p s1_n ina_p ina_n ib vbp vbnc vbpc lpf_ota
 xin_b vdd 0 in_p in_n mid_p mid_n vcm s1_p s1_n inb_p inb_n ib vbp vbnc vbpc lpf_ota
 xfb vdd 0 out_n out_p mid_p mid_n vcm s1_p s1_n fb_p fb_n ib vbp vbnc vbpc lpf_ota
-xint vdd 0 mid_p mid_n out_p out_n vcm s2_p s2_n int_p int_n ib vbp vbnc vbpc lpf_ota
-xdamp vdd 0 out_n out_p out_p out_n vcm s2_p s2_n damp_p damp_n ib vbp vbnc vbpc lpf_ota
+xint vdd 0 mid_p mid_n out_p out_n vcm s2_p s2_n int_p int_n ib vbp vbnc vbpc lpf_ota_small
+xdamp vdd 0 out_n out_p out_p out_n vcm s2_p s2_n damp_p damp_n ib vbp vbnc vbpc lpf_ota_small
 xc1_0 mid_p mid_n sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 xc1_1 mid_n mid_p sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 xc1_2 mid_p mid_n sky130_fd_pr__cap_mim_m3_1 w=122 l=122

@@ -10,11 +10,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lockin import decks, demod  # noqa: E402
+from lockin import decks, demod, gain_search  # noqa: E402
 
-REF_HZ = 1000.0
-DC_A = 10e-6
-GAIN_CODE = 14
+REF_HZ = gain_search.TONE_HZ
+DC_A = gain_search.DC_A
 TRIM_WAIT = 2
 WAIT_CYCLES = 16 << TRIM_WAIT
 # The operating point sees the logic outputs low (code 0), so the filter settles to code 16 first.
@@ -37,13 +36,14 @@ def compile_logic(folder):
         raise decks.BenchError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def trim_deck(sign):
+def receiver_part(sign, title, gain_code):
+    """The receiver with its photodiode (10 uA, no tone), reference, gain code and host inputs."""
     vdd = sign.vdd
-    deck = decks.preamble(sign, "* offset trim of the whole receiver")
+    deck = decks.preamble(sign, title)
     deck += "vdd vdd 0 {vdd}\n"
     deck += decks.PHOTODIODE.format(idc=DC_A, stimulus="")
     deck += decks.reference_clock(REF_HZ)
-    deck += "".join(decks.logic_source(f"gt{bit}", f"gain_trim{bit}", (GAIN_CODE >> bit) & 1) for bit in range(5))
+    deck += decks.code_sources("gt", gain_code, [f"gain_trim{bit}" for bit in range(5)])
     deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
              " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
 
@@ -51,14 +51,64 @@ def trim_deck(sign):
     deck += f"vrst rst_n 0 pwl(0 0 1m 0 1.01m {vdd})\n"
     deck += f"vstart trim_start 0 pwl(0 0 {START_S} 0 {START_S + 10e-9} {vdd} {START_S + 3e-3} {vdd} {START_S + 3e-3 + 10e-9} 0)\n"
     deck += f"vw1 trim_wait1 0 {vdd if TRIM_WAIT & 2 else 0}\nvw0 trim_wait0 0 {vdd if TRIM_WAIT & 1 else 0}\n"
+    # the logic's outputs reach the DAC pins through 1 kOhm
+    deck += "rhalf half_drive dac_half 1k\n"
+    deck += "".join(f"rc{bit} c{bit}_drive dac{bit} 1k\n" for bit in range(5))
+    return deck
 
-    # logic, with bridges of 10 ns edges driving the DAC pins through 1 kOhm
+
+# Nodes that a source holds in both decks; they get no hint.
+HELD_NODES = {"vdd", "rst_n", "trim_start", "trim_wait0", "trim_wait1"}
+
+
+def static_deck(sign, gain_code):
+    """The receiver's operating point with the logic's outputs at their power-on value (all low).
+
+    With the logic in d_cosim, ngspice solves the operating point with its Sparse solver between
+    event passes, and for some mismatch draws gmin and source stepping then fail (seed 8 at tt). The
+    same circuit with static inputs converges, and its node voltages start the trim deck's solution.
+    """
+    deck = receiver_part(sign, "* offset trim: operating point with static logic outputs", gain_code)
+    deck += "vhalf half_drive 0 0\n" + "".join(f"vc{bit} c{bit}_drive 0 0\n" for bit in range(5))
+    # the filter's nodes start at vcm, which true gmin stepping needs for some draws
+    deck += ".nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xreceiver.xlpf.mid_p)={vdd/2} v(xreceiver.xlpf.mid_n)={vdd/2}\n"
+    deck += "\n".join([".control", "op", "print all", ".endc", ".end", ""])
+    return deck
+
+
+def nodesets(log):
+    """.nodeset lines from the node voltages that 'print all' wrote, held nodes and branches left out."""
+    lines = []
+    for line in log.splitlines():
+        name, sep, value = line.partition(" = ")
+        name = name.strip()
+        if not sep or " " in name or "#" in name or name in HELD_NODES or name.endswith("_drive"):
+            continue
+        try:
+            lines.append(f".nodeset v({name})={float(value):.9g}")
+        except ValueError:
+            raise decks.BenchError(f"unreadable operating point line '{line.strip()}'") from None
+    if not any("xreceiver.xlpf.mid_p" in line for line in lines):
+        raise decks.BenchError("static operating point: no filter node in the log")
+    return "".join(line + "\n" for line in lines)
+
+
+def trim_deck(sign, gain_code, hints):
+    vdd = sign.vdd
+    deck = receiver_part(sign, "* offset trim of the whole receiver", gain_code)
+    deck += hints
+
+    # logic, with bridges of 10 ns edges driving the DAC pins
     # one threshold, so no input is ever unknown to the logic
     threshold = vdd / 2
     deck += (f".model to_logic adc_bridge in_low={threshold} in_high={threshold}"
              " rise_delay=10n fall_delay=10n\n")
     deck += f".model to_pins dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n\n"
-    deck += '.model trim_logic d_cosim simulation="ivlng" sim_args=["offset_trim.vvp"]\n'
+    # d_cosim cannot step the logic back. With its 1 ns default, an output that the logic makes
+    # between analog steps cuts the step to 0.3 ns past it, and a rejected step there puts ngspice
+    # behind the logic ('time reversal in Icarus Shim'). 10 ns of clock-to-output lets the output
+    # go straight out on the nanosecond steps around a reference edge.
+    deck += '.model trim_logic d_cosim simulation="ivlng" sim_args=["offset_trim.vvp"] delay=10n\n'
     deck += ("atolog [trim_wait1 trim_wait0 cmp_out trim_start rst_n ref]"
              " [d_w1 d_w0 d_cmp d_start d_rst d_ref] to_logic\n")
     # d_cosim lists each vector's most significant bit first
@@ -66,8 +116,6 @@ def trim_deck(sign):
              " [d_done d_half d_c4 d_c3 d_c2 d_c1 d_c0] trim_logic\n")
     deck += ("atopins [d_done d_half d_c4 d_c3 d_c2 d_c1 d_c0]"
              " [trim_done half_drive c4_drive c3_drive c2_drive c1_drive c0_drive] to_pins\n")
-    deck += "rhalf half_drive dac_half 1k\n"
-    deck += "".join(f"rc{bit} c{bit}_drive dac{bit} 1k\n" for bit in range(5))
 
     deck += "\n".join([
         ".control",
@@ -85,7 +133,13 @@ def trim_deck(sign):
 def main():
     sign = decks.Sign.from_environment()
     compile_logic(sign.folder)
-    _, cpu = decks.run(trim_deck(sign), sign.folder, "trim", timeout_s=3300)
+    # the receiver runs at the gain code found for its process, as the receiver bench finds it
+    search = gain_search.find(sign)
+    print(f"gain_code = {search['code']}")
+    print(f"cpu_gain_search_s = {search['cpu_s']:.1f}")
+    log, cpu_op = decks.run(static_deck(sign, search["code"]), sign.folder, "static_op")
+    print(f"cpu_static_op_s = {cpu_op:.1f}")
+    _, cpu = decks.run(trim_deck(sign, search["code"], nodesets(log)), sign.folder, "trim")
     print(f"cpu_trim_s = {cpu:.1f}")
 
     data = demod.read_wrdata(sign.folder / "trim.txt", ["time", "out_p", "out_n", "done", "c0", "c1", "c2", "c3", "c4"])

@@ -6,67 +6,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lockin import decks, demod, gain_trim  # noqa: E402
+from lockin import decks, demod, gain_search  # noqa: E402
 
-REF_HZ = 1000.0
+REF_HZ = gain_search.TONE_HZ
 TONE_A = 1e-6
-DC_A = 10e-6
+DC_A = gain_search.DC_A
 STOP_S = 0.150
 SETTLE_S = 0.070
 FULL_SCALE_V = 0.5
-TRIM_VDD = 1.8
-TRIM_TEMP = 27
-# The trim segments are in series, so code 0 and each bit alone give every code.
-MEASURED_CODES = (0, 1, 2, 4, 8, 16)
-
-
-def code_sources(prefix, code, nodes):
-    return "".join(decks.logic_source(f"{prefix}{bit}", nodes[bit], (code >> bit) & 1) for bit in range(5))
-
-
-def core_deck(sign):
-    """Core transimpedance (AC, 1 kHz) at code 0 and at each bit alone, loaded as by the mixer and filter."""
-    deck = decks.preamble(sign, "* gain trim: core transimpedance", temp=TRIM_TEMP, vdd=TRIM_VDD)
-    deck += "vdd vdd 0 {vdd}\n"
-    deck += decks.PHOTODIODE.format(idc=DC_A, stimulus="ac 1")
-    deck += code_sources("gt", 0, [f"gain_trim{bit}" for bit in range(5)])
-    deck += ("xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n"
-             "xcore vdd 0 in_p in_n tia_p tia_n tia_p tia_n tia_p tia_n vcm ib_tia ib_servo"
-             " gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 core\n")
-    # mixer switches and filter input gates
-    deck += "cload_p tia_p 0 12p\ncload_n tia_n 0 12p\n"
-
-    control = [".control"]
-    for code in MEASURED_CODES:
-        for bit in range(5):
-            level = TRIM_VDD if (code >> bit) & 1 else 0
-            control.append(f"alter vgt{bit} dc = {level}")
-        control += ["ac lin 1 1k 1k",
-                    "let z = real(v(tia_p) - v(tia_n))",
-                    f'echo "trim z{code} $&z"']
-    control += [".endc", ".end", ""]
-    return deck + "\n".join(control)
-
-
-def filter_deck(sign):
-    """The filter's DC gain from two operating points, driven through 10 kOhm like the mixer."""
-    deck = decks.preamble(sign, "* gain trim: filter DC gain", temp=TRIM_TEMP, vdd=TRIM_VDD)
-    deck += "vdd vdd 0 {vdd}\n"
-    deck += "xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n"
-    deck += "ediff_p fin_pd vcm vdiff 0 0.5\nediff_n fin_nd vcm vdiff 0 -0.5\nvdiff vdiff 0 0.05\n"
-    deck += "rfin_p fin_pd fin_p 10k\nrfin_n fin_nd fin_n 10k\n"
-    deck += ("xlpf vdd 0 fin_p fin_n fout_p fout_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
-             "cload_p fout_p 0 6p\ncload_n fout_n 0 6p\n")
-    deck += code_sources("fd", 16, [f"fd{bit}" for bit in range(5)])
-    deck += decks.logic_source("fdh", "fd_half", 0)
-    deck += "\n".join([
-        ".control",
-        "dc vdiff -0.05 0.05 0.1",
-        "let out_diff = v(fout_p) - v(fout_n)", "let in_diff = v(fin_p) - v(fin_n)",
-        "let gain = (out_diff[1] - out_diff[0]) / (in_diff[1] - in_diff[0])",
-        'echo "trim filter_gain $&gain"',
-        ".endc", ".end", ""])
-    return deck
 
 
 def transient_deck(sign, code, tone_a, dc_a, name):
@@ -74,8 +21,8 @@ def transient_deck(sign, code, tone_a, dc_a, name):
     deck += "vdd vdd 0 {vdd}\n"
     deck += decks.PHOTODIODE.format(idc=dc_a, stimulus=f"sin(0 {tone_a} {REF_HZ})")
     deck += decks.reference_clock(REF_HZ)
-    deck += code_sources("gt", code, [f"gain_trim{bit}" for bit in range(5)])
-    deck += code_sources("dac", 16, [f"dac{bit}" for bit in range(5)])
+    deck += decks.code_sources("gt", code, [f"gain_trim{bit}" for bit in range(5)])
+    deck += decks.code_sources("dac", 16, [f"dac{bit}" for bit in range(5)])
     deck += decks.logic_source("half", "dac_half", 0)
     deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
              " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
@@ -83,6 +30,8 @@ def transient_deck(sign, code, tone_a, dc_a, name):
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         "save v(out_p) v(out_n) v(xreceiver.tia_p) v(xreceiver.tia_n) i(vdd)",
+        # 20 us steps at most: the trapezoidal integration of the rectified tone reads 0.13% low at
+        # 20 us and 0.8% low at 50 us (tt, 150 ms runs)
         f"tran 20u {STOP_S} 0 20u",
         "let out_p = v(out_p)", "let out_n = v(out_n)",
         "let tia_p = v(xreceiver.tia_p)", "let tia_n = v(xreceiver.tia_n)",
@@ -96,26 +45,13 @@ def main():
     sign = decks.Sign.from_environment()
 
     # gain trim at 27 C and 1.8 V for this process
-    jobs = [decks.start(core_deck(sign), sign.folder, "trim_core"),
-            decks.start(filter_deck(sign), sign.folder, "trim_filter")]
-    found, cpu = {}, 0.0
-    for job in jobs:
-        log, seconds = decks.finish(job)
-        found.update(decks.values(log, "trim"))
-        cpu += seconds
-    if "filter_gain" not in found:
-        raise decks.BenchError("trim: no filter gain in the log")
-    filter_gain = found["filter_gain"]
-    measured = {code: found.get(f"z{code}", float("nan")) for code in MEASURED_CODES}
-    transimpedance = {code: measured[0] + sum(measured[1 << bit] - measured[0]
-                                              for bit in range(5) if (code >> bit) & 1)
-                      for code in range(32)}
-    code, predicted = gain_trim.choose_code(transimpedance, filter_gain)
+    trim = gain_search.find(sign)
+    code = trim["code"]
     print(f"gain_code = {code}")
-    print(f"filter_dc_gain = {filter_gain:.5f}")
-    print(f"core_z14_kohm = {transimpedance[14] / 1e3:.4f}")
-    print(f"predicted_gain_kohm = {predicted / 1e3:.4f}")
-    print(f"cpu_trim_s = {cpu:.1f}")
+    print(f"filter_dc_gain = {trim['filter_gain']:.5f}")
+    print(f"core_z14_kohm = {trim['transimpedance'][14] / 1e3:.4f}")
+    print(f"predicted_gain_kohm = {trim['predicted'] / 1e3:.4f}")
+    print(f"cpu_trim_s = {trim['cpu_s']:.1f}")
 
     # three transients at the corner
     runs = {"in_phase": (TONE_A, DC_A), "inverted": (-TONE_A, DC_A), "no_dc": (TONE_A, 0.0)}

@@ -30,8 +30,8 @@ every corner and CI does not.
      - The biquad's DC gain is 2/(1 + 3/A + 6/A^2), so a unit gain A of 12 to 40 gives 1.56 to 1.90.
      - Cascoded unit outputs with A of at least 1000, and the gain trim uses the filter's measured
        DC gain.
-     - lpf_gain prints dc_gain and unit_gain_a at every corner (make review); receiver prints
-       filter_dc_gain
+     - lpf_gain prints dc_gain, unit_gain_a of the matched unit and unit_gain_a_small of the
+       second integrator's unit at every corner (make review); receiver prints filter_dc_gain
    * - R3 CM loop not broken
      - tia_cm_phase_margin unmeasurable
      - With the CMFB sensing the op-amp outputs, a probe between tia and fb leaves the CM loop
@@ -75,7 +75,9 @@ every corner and CI does not.
    * - R10 CI run count
      - costs CI time
      - Receiver runs, trims and faults come to more than the first estimate.
-     - Budget in run-equivalents of a 150 ms transient, each under 2 CPU minutes.
+     - Budget in run-equivalents of a 150 ms transient, each under 2 CPU minutes. The second
+       integrator and the damping unit are small units (their offset and noise never reach the
+       output), which took a transient from 93 to 117 CPU seconds to 76 to 85.
      - The CPU time of each run is printed as a figure by receiver and offset_trim
    * - R11 Full-scale linearity
      - stretch row linearity

@@ -51,6 +51,13 @@ Hold latch flipped by the simulator
    control crossed the clock edge in 2 ns steps and landed the pair in the other state with no
    input. Each of q and qb now carries 50 fF of MIM.
 
+Hold latch balanced at the operating point
+   With en low the comparator is never clocked, and the free NOR pair has a balanced DC solution
+   that the receiver's operating point can find. There it drew about 50 uA (217.6 uA at tt against
+   167.8 uA resolved) until a numerical kick moved it; a run with a smooth reference kept it there
+   for 20 ms. The pair is now held reset (q low, cmp_out low) while en is low, which leaves it one
+   DC solution; the logic reads the comparator only while en is high.
+
 TIA and servo
 -------------
 
@@ -136,6 +143,21 @@ f0 fell to 27.9 Hz
    Unit Gm dropped 4% and the CM caps add to the filter's capacitance. The output sources went from
    W 4.8 to W 5.2.
 
+Whole-receiver transients over 2 CPU minutes
+   Five matched units of 93 devices made the filter two thirds of the receiver's devices, and a
+   150 ms transient took 93 to 117 CPU seconds on a quiet machine (`signoff sim` of the receiver at
+   tt and ff_hot, 2026-12-23) and up to 427 in an earlier loaded sign-off run. At DC the second
+   integrator and the damping unit balance on the out node only by moving the mid node, so their
+   offset and low-frequency noise never reach the output: they are now a small unit of 39 devices
+   (lpf_ota_small) with the matched unit's input pair, degeneration, tails and mirror ratio. The
+   transients take 76 to 85 CPU seconds at the three corners; f0 moved from 29.6 to 29.9 Hz and Q
+   from 0.735 to 0.726 at tt.
+
+Small unit's output common mode 17 mV high
+   The small unit's first CMFB diode, W 1.09 L 20 against sinks of W 1 L 80, copied 0.20 instead of
+   0.23, and a wider diode at the sinks' length copied less still (narrow-width effect). A W 1 L 20
+   diode copies 0.228 and leaves the out node 2 mV from vcm.
+
 Benches
 -------
 
@@ -151,6 +173,23 @@ Trim start lost in the synchroniser
    The offset-trim bench raised trim_start on a reference edge, and the logic bridges passed an
    unknown level during each input's swing, so the synchroniser held X and never saw the edge. The
    bridges now have one threshold and the start rises between reference edges.
+
+Coarser time steps read the gain low
+   A 150 ms receiver transient with 50 us steps at most read 98.13 mV where 20 us steps read
+   98.79 mV, and 100 us steps 95.98 mV (tt). The trapezoidal integration of the rectified tone
+   into the filter loses about (pi h f)^2 / 3 of it; 20 us steps leave 0.13%. The receiver bench
+   keeps 20 us.
+
+Offset-trim runs lost to the logic co-simulation
+   Two of nine runs of the offset_trim bench at tt failed (2026-12-23, after the filter's small
+   units). With the logic in d_cosim ngspice solves the operating point with its Sparse solver
+   between event passes; for seed 8 gmin and source stepping failed and the transient operating
+   point left the TIA saturated (inputs at 1.44 V). The same circuit with static logic outputs
+   converges, so the bench now solves that first and starts the trim deck from its node voltages.
+   For seed 6 ngspice rejected a step just after the logic had answered a reference edge, and the
+   Icarus shim reported a time reversal, since d_cosim cannot step the logic back. The logic now
+   has 10 ns from clock to output, so its outputs go straight out on the nanosecond steps around
+   the edge.
 
 Gain-trim search hung on operating points
    The whole receiver's operating point needed true gmin stepping, about a minute each, and one of

@@ -2,7 +2,6 @@
 
 import os
 import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -59,16 +58,21 @@ def preamble(sign, title, temp=None, vdd=None):
     return "\n".join(lines)
 
 
-def logic_source(name, node, level, vdd_expression="{vdd}"):
+def logic_source(name, node, level):
     """A static logic input, driven through 1 kOhm as the pads would."""
-    value = vdd_expression if level else "0"
+    value = "{vdd}" if level else "0"
     return f"v{name} {name}_drive 0 {value}\nr{name} {name}_drive {node} 1k\n"
 
 
-def reference_clock(frequency_hz, delay_s=0.0):
+def code_sources(prefix, code, nodes):
+    """Static logic inputs for a 5-bit code, nodes listed from bit 0."""
+    return "".join(logic_source(f"{prefix}{bit}", nodes[bit], (code >> bit) & 1) for bit in range(5))
+
+
+def reference_clock(frequency_hz):
     """The reference: 50% duty, 10 ns edges, high first, through 1 kOhm."""
     period = 1.0 / frequency_hz
-    return (f"vref ref_drive 0 pulse(0 {{vdd}} {delay_s:.9g} 10n 10n {period / 2 - 10e-9:.9g} {period:.9g})\n"
+    return (f"vref ref_drive 0 pulse(0 {{vdd}} 0 10n 10n {period / 2 - 10e-9:.9g} {period:.9g})\n"
             "rref ref_drive ref 1k\n")
 
 
@@ -83,9 +87,9 @@ set xtrtol=7
 """
 
 
-def run(deck_text, folder, name, timeout_s=1800):
+def run(deck_text, folder, name):
     """Run one ngspice deck in batch mode, return (log text, CPU seconds)."""
-    return finish(start(deck_text, folder, name), timeout_s)
+    return finish(start(deck_text, folder, name))
 
 
 def start(deck_text, folder, name):
@@ -97,27 +101,22 @@ def start(deck_text, folder, name):
     with open(folder / f"{name}.stderr", "w") as stderr:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.cir", "-o", f"{name}.log"], cwd=folder,
                                    stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=stderr)
-    return name, folder, process, time.monotonic()
+    return name, folder, process
 
 
-def finish(job, timeout_s=1800):
-    """Wait for a started run, check its log, return (log text, CPU seconds)."""
-    name, folder, process, started = job
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            break
-        if time.monotonic() - started > timeout_s:
-            process.kill()
-            process.wait()
-            raise BenchError(f"{name}: ngspice ran over {timeout_s} s")
-        time.sleep(0.2)
-    returncode = os.waitstatus_to_exitcode(status)
-    process.returncode = returncode
+def finish(job):
+    """Wait for a started run, check its log, return (log text, CPU seconds).
+
+    The bench's own time limit is signoff's; a run is judged by its log, never by how long it took.
+    """
+    name, folder, process = job
+    # wait4 gives this child's own CPU time; it reaps the child, so Popen is told its exit code
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log = folder / f"{name}.log"
     text = log.read_text() if log.exists() else ""
     stderr = (folder / f"{name}.stderr").read_text()
-    check_log(name, returncode, text + stderr)
+    check_log(name, process.returncode, text + stderr)
     return text, usage.ru_utime + usage.ru_stime
 
 

@@ -84,10 +84,17 @@ xpsb rb xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 * SR hold, NOR pair, q set by sb high
 * q and qb carry 50 fF each so that the pair keeps its state in simulation. With wire load alone their
 * charge is below chgtol, ngspice crosses the clock edge in 2 ns steps and can land the pair in the other state.
+* While en is low the pair is held reset (q low, out low). A free pair has a balanced DC solution that
+* an operating point can find, and there it draws about 50 uA until a clock edge moves it. The logic
+* reads the comparator only while en is high, and samples the last decision on the edge that drops en.
+xnen3 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enb inverter, minimum size
+xpen3 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnqa q rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnqb q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpqa pq rb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ series pull-up, twice the inverter PMOS
-xpqb q qb pq vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnqc q enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset while en is low
+xpqc pq0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ third series pull-up, three times the inverter PMOS
+xpqa pq rb pq0 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpqb q qb pq vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xnba qb sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnbb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpba pqb sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -115,5 +122,6 @@ cwsb sb vss 2f
 cwrb rb vss 2f
 cwq q vss 2f
 cwqb qb vss 2f
+cwenb enb vss 2f
 cwout out vss 5f
 .ends comparator

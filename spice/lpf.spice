@@ -13,9 +13,10 @@ xin_b vdd vss in_p in_n mid_p mid_n vcm mid_p mid_n inb_p inb_n ib_lpf vbp vbnc 
 * feedback unit, carries the DAC
 xfb vdd vss out_n out_p mid_p mid_n vcm mid_p mid_n fb_p fb_n ib_lpf vbp vbnc vbpc lpf_ota
 
-* second integrator and damping
-xint vdd vss mid_p mid_n out_p out_n vcm out_p out_n int_p int_n ib_lpf vbp vbnc vbpc lpf_ota
-xdamp vdd vss out_n out_p out_p out_n vcm out_p out_n damp_p damp_n ib_lpf vbp vbnc vbpc lpf_ota
+* second integrator and damping, small units: their offset and low-frequency noise only move mid_p - mid_n,
+* because at DC out_p - out_n is set where the currents into mid balance
+xint vdd vss mid_p mid_n out_p out_n vcm out_p out_n int_p int_n ib_lpf vbp vbnc vbpc lpf_ota_small
+xdamp vdd vss out_n out_p out_p out_n vcm out_p out_n damp_p damp_n ib_lpf vbp vbnc vbpc lpf_ota_small
 
 * integrating capacitors, halves in opposite orientation
 xc1_0 mid_p mid_n sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ unit of 30 pF, C1 is four units

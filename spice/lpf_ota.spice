@@ -126,6 +126,75 @@ cw_cmfb cmfb vss 30f
 .ends lpf_ota
 
 
+* Small unit for the second integrator and the damping of the biquad. At DC their currents balance
+* on the out node only by moving the mid node, so their offset and low-frequency noise never reach
+* out_p - out_n; only their Gm matters, which is set by the same input pair, degeneration, tail and
+* mirror ratio as lpf_ota. The mirrors are short stacks at a lower current density instead of the
+* matched unit's long ones.
+.subckt lpf_ota_small vdd vss in_p in_n out_p out_n vcm cm_p cm_n trim_p trim_n vbn vbp vbnc vbpc
+
+* input pair, degeneration and tails as lpf_ota, so Gm is the matched unit's
+xm1 trim_p in_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=300 l=2 ad=87 as=87 pd=600.58 ps=600.58 $ as lpf_ota, 1/gm is 3% of the degeneration
+xm2 trim_n in_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=300 l=2 ad=87 as=87 pd=600.58 ps=600.58 $ as xm1
+xrdeg_p src_p deg_mid vss sky130_fd_pr__res_high_po w=0.35 l=920 $ as lpf_ota, sets Gm
+xrdeg_n src_n deg_mid vss sky130_fd_pr__res_high_po w=0.35 l=920 $ as xrdeg_p
+xmt1_1 tp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as lpf_ota, 0.6 uA
+xmt1_2 src_p vbn tp1 vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmt2_1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xmt1
+xmt2_2 src_n vbn tn1 vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* load diodes
+xmp1 trim_p trim_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ W/L 1.5, 0.4 uA a square, one device
+xmp2 trim_n trim_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmp1
+
+* output sources, current divided by 26 at the same density
+xmsp1 sp1 trim_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.62 l=20 ad=1.34 as=1.34 pd=9.82 ps=9.82 $ W/L 4.62/80, 1.5 over 25.97 as in lpf_ota
+xmsp2 sp2 trim_p sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.62 l=20 ad=1.34 as=1.34 pd=9.82 ps=9.82
+xmsp3 sp3 trim_p sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.62 l=20 ad=1.34 as=1.34 pd=9.82 ps=9.82
+xmsp4 casp_p trim_p sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.62 l=20 ad=1.34 as=1.34 pd=9.82 ps=9.82
+xmcp_p out_p vbpc casp_p vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode as lpf_ota
+xmsn1 sn1 trim_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.62 l=20 ad=1.34 as=1.34 pd=9.82 ps=9.82 $ as xmsp1
+xmsn2 sn2 trim_n sn1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.62 l=20 ad=1.34 as=1.34 pd=9.82 ps=9.82
+xmsn3 sn3 trim_n sn2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.62 l=20 ad=1.34 as=1.34 pd=9.82 ps=9.82
+xmsn4 casp_n trim_n sn3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.62 l=20 ad=1.34 as=1.34 pd=9.82 ps=9.82
+xmcp_n out_n vbpc casp_n vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as xmcp_p
+
+* output sinks, set by the CMFB
+xmkp1 kp1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/80 copies 0.22 of the 1/20 diode (0.25 drawn, less for the longer L)
+xmkp2 kp2 cmfb kp1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp3 kp3 cmfb kp2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp4 casn_p cmfb kp3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcn_p out_p vbnc casn_p vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode as lpf_ota
+xmkn1 kn1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmkp1
+xmkn2 kn2 cmfb kn1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn3 kn3 cmfb kn2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn4 casn_n cmfb kn3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcn_n out_n vbnc casn_n vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as xmcn_p
+
+* CMFB as lpf_ota, with a one-device diode
+xmct_a cma vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 100 nA as lpf_ota
+xmca1 vss cm_p cma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as lpf_ota
+xmca2 cmfb vcm cma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmca1
+xmct_b cmb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmct_a
+xmcb1 vss cm_n cmb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmca1
+xmcb2 cmfb vcm cmb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmca1
+xmcd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the 100 nA from the vcm side, the sinks' width
+
+* CM loop compensation as lpf_ota; the cmfb pole is higher here, its gate area a third
+xccm_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xccm_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* estimated wire loads
+cw_srcp src_p vss 40f
+cw_srcn src_n vss 40f
+cw_trimp trim_p vss 40f
+cw_trimn trim_n vss 40f
+cw_outp out_p vss 20f
+cw_outn out_n vss 20f
+cw_cmfb cmfb vss 20f
+.ends lpf_ota_small
+
+
 * Filter bias from ib_lpf (1 uA into the NMOS diode at vbn)
 .subckt lpf_bias vdd vss vbn vbp vbnc vbpc
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from lockin import gain_trim
+from lockin import decks, gain_search, gain_trim
 
 
 def ideal_core(rf14=39.27e3, scale=1.0):
@@ -54,3 +54,27 @@ def test_non_positive_values_fail():
         gain_trim.choose_code(core, 2.0)
     with pytest.raises(ValueError, match="not positive"):
         gain_trim.choose_code(ideal_core(), 0.0)
+
+
+def logged(rf14=39.27e3, filter_gain=2.0):
+    """The values a gain-search log holds for an ideal core: code 0 and each bit alone."""
+    core = ideal_core(rf14)
+    found = {f"z{code}": core[code] for code in gain_search.MEASURED_CODES}
+    found["filter_gain"] = filter_gain
+    return found
+
+
+def test_search_rebuilds_every_code_from_the_single_bits():
+    result = gain_search.choose(logged())
+    core = ideal_core()
+    for code in range(32):
+        assert result["transimpedance"][code] == pytest.approx(core[code], rel=1e-12)
+    assert result["code"] == gain_trim.choose_code(core, 2.0)[0]
+
+
+@pytest.mark.parametrize("key", ["filter_gain", "z0", "z16"])
+def test_search_without_a_logged_value_fails(key):
+    found = logged()
+    del found[key]
+    with pytest.raises(decks.BenchError, match="no filter gain|no transimpedance"):
+        gain_search.choose(found)
