@@ -96,6 +96,7 @@ def nodesets(log):
 def trim_deck(sign, gain_code, hints):
     vdd = sign.vdd
     deck = receiver_part(sign, "* offset trim of the whole receiver", gain_code)
+    deck += decks.TRANSIENT_OPTIONS
     deck += hints
 
     # logic, with bridges of 10 ns edges driving the DAC pins

@@ -18,6 +18,7 @@ FULL_SCALE_V = 0.5
 
 def transient_deck(sign, code, tone_a, dc_a, name):
     deck = decks.preamble(sign, f"* receiver transient, {name}")
+    deck += decks.TRANSIENT_OPTIONS
     deck += "vdd vdd 0 {vdd}\n"
     deck += decks.PHOTODIODE.format(idc=dc_a, stimulus=f"sin(0 {tone_a} {REF_HZ})")
     deck += decks.reference_clock(REF_HZ)

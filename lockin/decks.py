@@ -58,6 +58,13 @@ def preamble(sign, title, temp=None, vdd=None):
     return "\n".join(lines)
 
 
+# Newton's voltage tolerance for the long transients: 10 uV instead of 1 uV. Nodes that rest near
+# 0 V (the gated comparator, switched-off DAC bits) otherwise hold each step for extra iterations;
+# nodes near mid-rail already converge to reltol x 0.9 V = 0.9 mV. A 150 ms receiver run at tt took
+# 16% fewer iterations and read 98.7760 mV against 98.7756 mV.
+TRANSIENT_OPTIONS = ".option vntol=1e-5\n"
+
+
 def logic_source(name, node, level):
     """A static logic input, driven through 1 kOhm as the pads would."""
     value = "{vdd}" if level else "0"
