@@ -19,6 +19,12 @@ FULL_SCALE_V = 0.5
 def transient_deck(sign, code, tone_a, dc_a, name):
     deck = decks.preamble(sign, f"* receiver transient, {name}")
     deck += decks.TRANSIENT_OPTIONS
+    # Truncation-error factor 14 instead of 7: at each reference edge the step control rejected about
+    # four steps that the error estimate overstates, 1202 in a run; with 14 one is rejected, and the
+    # 150 ms run at tt reads 98.7759 mV against 98.7760 mV with the same TIA residual and supply
+    # current. Away from the edges the 20 us limit sets the step. The comparator is idle here; the
+    # offset trim, where it decides, keeps 7.
+    deck += ".option trtol=14\n"
     deck += "vdd vdd 0 {vdd}\n"
     deck += decks.PHOTODIODE.format(idc=dc_a, stimulus=f"sin(0 {tone_a} {REF_HZ})")
     deck += decks.reference_clock(REF_HZ)

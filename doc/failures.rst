@@ -180,6 +180,21 @@ Coarser time steps read the gain low
    into the filter loses about (pi h f)^2 / 3 of it; 20 us steps leave 0.13%. The receiver bench
    keeps 20 us.
 
+Receiver transients still near 2 CPU minutes under load
+   With the small filter units a 150 ms transient took 76 to 85 CPU seconds alone but 107 to 124
+   in the clean-clone sign-off run, where eight runs share the machine (2026-12-23, commit
+   dcd7ec9). Each reference edge cost about 24 time points and four steps rejected by the
+   truncation-error test, and nodes resting near 0 V took extra Newton iterations. The long
+   transients converge to 10 uV instead of 1 uV, and the receiver's transients, where the
+   comparator is idle, use trtol 14; a 150 ms run at tt takes 36% fewer iterations and its
+   figures agree with the defaults' to 0.3 uV (benches/receiver.py and lockin/decks.py give the
+   comparison).
+
+Offset trim held the wrong code with a looser step control
+   With trtol 14 in the trim deck too, a trim at tt held code 15 for an untrimmed offset of
+   +0.02 mV (1.96 mV trimmed). The comparator's regeneration was followed too coarsely, and it read
+   the +1 mV of the half step as negative. The trim deck keeps trtol 7.
+
 Offset-trim runs lost to the logic co-simulation
    Two of nine runs of the offset_trim bench at tt failed (2026-12-23, after the filter's small
    units). With the logic in d_cosim ngspice solves the operating point with its Sparse solver

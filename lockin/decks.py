@@ -60,8 +60,9 @@ def preamble(sign, title, temp=None, vdd=None):
 
 # Newton's voltage tolerance for the long transients: 10 uV instead of 1 uV. Nodes that rest near
 # 0 V (the gated comparator, switched-off DAC bits) otherwise hold each step for extra iterations;
-# nodes near mid-rail already converge to reltol x 0.9 V = 0.9 mV. A 150 ms receiver run at tt took
-# 16% fewer iterations and read 98.7760 mV against 98.7756 mV.
+# nodes near mid-rail converge to reltol x 0.9 V = 0.9 mV anyway. A 150 ms receiver run at tt took
+# 16% fewer iterations and read 98.7760 mV against 98.7756 mV; the nine offset trims at tt gave
+# the same worst trimmed offset (0.932 mV, seed 5) and untrimmed offsets within 4 uV.
 TRANSIENT_OPTIONS = ".option vntol=1e-5\n"
 
 
@@ -84,7 +85,9 @@ def reference_clock(frequency_hz):
 
 
 # XSPICE bridges would otherwise cut trtol from 7 to 1 for the whole circuit, which more than
-# doubles the time points of a trim run without changing its result.
+# doubles the time points of a trim run without changing its result. 14 is too loose there: the
+# comparator's regeneration is then followed too coarsely, and a trim at tt held code 15 for an
+# untrimmed offset of +0.02 mV.
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
