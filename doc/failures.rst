@@ -190,6 +190,14 @@ Receiver transients still near 2 CPU minutes under load
    figures agree with the defaults' to 0.3 uV (benches/receiver.py and lockin/decks.py give the
    comparison).
 
+A transient ran without .spiceinit
+   In the clean-clone sign-off run of 94a7592 the inverted transient at ss_cold logged 'No
+   compatibility mode selected' and took 160.6 CPU seconds against 86.7 and 88.5 for its two
+   siblings. Each run started side by side rewrote the folder's .spiceinit, and this one read it
+   while it was empty, so it ran without the kit's compatibility mode and on several threads. The
+   file is now replaced whole and only when it differs, and a log without the compatibility mode
+   voids the run.
+
 Offset trim held the wrong code with a looser step control
    With trtol 14 in the trim deck too, a trim at tt held code 15 for an untrimmed offset of
    +0.02 mV (1.96 mV trimmed). The comparator's regeneration was followed too coarsely, and it read

@@ -102,11 +102,25 @@ def run(deck_text, folder, name):
     return finish(start(deck_text, folder, name))
 
 
+def write_spiceinit(folder):
+    """One thread a run and the kit's compatibility mode, as in signoff's own decks.
+
+    Runs started side by side share the folder's .spiceinit, and ngspice reads it as it starts, so
+    the file is replaced whole and only when it differs: a run that found it half written once ran
+    with no compatibility mode and on several threads.
+    """
+    path = folder / ".spiceinit"
+    if path.exists() and path.read_text() == SPICEINIT:
+        return
+    partial = folder / ".spiceinit.partial"
+    partial.write_text(SPICEINIT)
+    os.replace(partial, path)
+
+
 def start(deck_text, folder, name):
     """Start one ngspice deck in the background; finish() collects it."""
     folder = Path(folder)
-    # one thread a run, and the kit's compatibility mode, as in signoff's own decks
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     (folder / f"{name}.cir").write_text(deck_text)
     with open(folder / f"{name}.stderr", "w") as stderr:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.cir", "-o", f"{name}.log"], cwd=folder,
@@ -134,8 +148,9 @@ def check_log(name, returncode, text):
     """Raise on anything that voids a run."""
     if returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {returncode}")
+    # a run without the compatibility mode did not read .spiceinit, so it also ran on several threads
     bad = ("Transient op finished", "Error", "error:", "Timestep too small", "singular matrix",
-           "simulation(s) aborted", "no such vector")
+           "simulation(s) aborted", "no such vector", "No compatibility mode selected")
     for line in text.splitlines():
         for word in bad:
             if word in line and "warning" not in line.lower():
