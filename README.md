@@ -28,33 +28,42 @@ modulation off.
 Every figure below comes from the schematic (transistor level, kit models, junction areas and
 estimated wire loads). None comes from an extracted layout yet, because the core is not drawn.
 
-The figures were made by the sign-off run (`make test`) of this revision's circuits in a clean
-clone on 2026-12-22. The gain code is found at 27 C and 1.8 V for each process and then held.
+The figures were made by the sign-off run (`make test`) of commit 4f26c46 in a clean clone on
+2026-12-23. The gain code is found at 27 C and 1.8 V for each process and then held.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Demodulated output, 1 uA tone on 10 uA DC | 95 to 105 mV at tt, 90 to 110 mV | 98.79 mV | 97.84 mV | 102.00 mV |
-| Conversion gain | 95 to 105 kOhm | 98.81 kOhm | 97.85 kOhm | 102.06 kOhm |
+| Demodulated output, 1 uA tone on 10 uA DC | 95 to 105 mV at tt, 90 to 110 mV | 98.78 mV | 97.82 mV | 101.99 mV |
+| Conversion gain | 95 to 105 kOhm | 98.80 kOhm | 97.84 kOhm | 102.04 kOhm |
 | Gain code chosen | | 13 | 4 | 26 |
-| Output shift from 10 uA DC | 0.5 %FS | under 0.001 %FS | 0.0009 %FS | under 0.001 %FS |
+| Output shift from 10 uA DC | 0.5 %FS | 0 %FS | 0 %FS | 0 %FS |
 | DC left at the TIA output, 10 uA DC | 30 mV | 0.035 mV | 0.042 mV | 0.015 mV |
 | Supply current | 220 uA at tt | 167.8 uA | | |
-| Offset after trim | 2 mV | 0.017 mV | 0.004 mV | 0.055 mV |
-| Offset after trim, 8 seeds at tt | 2 mV | worst 1.08 mV | | |
-| Untrimmed offset, 8 seeds at tt | reported | -10.1 to +8.1 mV | | |
+| Offset after trim | 2 mV | 0.017 mV | 0.006 mV | 0.055 mV |
+| Offset after trim, 8 seeds at tt | 2 mV | worst 0.93 mV | | |
+| Untrimmed offset, 8 seeds at tt | reported | -10.1 to +8.2 mV | | |
 | Trim codes left to the range end, 8 seeds | 1 LSB | least 11 | | |
 | Input noise at 1 kHz (.noise estimate) | 3 pA/rtHz | 1.92 | 1.62 | 2.36 |
 | TIA phase margin, DM / CM | 55 / 45 deg | 74.4 / 79.7 | 83.4 / 86.1 | 66.3 / 72.2 |
 | Servo loop corner | 7 Hz | 2.58 Hz | 1.58 Hz | 4.11 Hz |
 | Servo phase margin | 45 deg | 90.1 | 90.1 | 90.1 |
-| Filter CM phase margin (two nodes) | 45 deg | 61.8 / 67.6 | 67.7 / 72.1 | 58.9 / 65.6 |
+| Filter CM phase margin (mid / out node) | 45 deg | 61.8 / 85.5 | 67.7 / 86.4 | 58.9 / 85.2 |
 | Bias start-up after a 10 us ramp | 50 us | 10.0 us | 10.4 us | 10.0 us |
+
+The output shift from DC reads 0, and the DC left at the TIA output is measured without the
+10 uA that it should hold: the photodiode source of the whole-receiver transients carries its
+10 uA only in the operating point, because a transient takes a source's function and ignores its
+DC value. Both figures stay open in `signoff/pending` (receiver-dc-stimulus) until the bench puts
+the DC into the transient and checks it.
 
 The offset-trim logic passes its own testbench (74 checks, no failure, no unknown output after
 reset). The error-and-noise model, the logic's OpenROAD flow and the drawn core are not built yet,
 so the model agreement, the linearity stretch row and the logic's slack and routing rows are open.
-Each whole-receiver transient of 150 ms takes 296 to 427 CPU seconds here, above the 2 minutes
-we aim for, and a trim run about 21 to 24 CPU minutes.
+
+In that run, with eight simulations sharing the machine, each whole-receiver transient of 150 ms
+took 69.7 to 81.9 CPU seconds, under the 2 minutes that the plan allows, and an offset trim (about
+500 ms simulated) 314 to 375 CPU seconds. The whole CI run took 12.7 minutes and 77 CPU minutes on
+8 cores.
 
 The whole list of rows, with what is still open, is printed by `make test` at its end, and the
 open items are in `signoff/pending`.
@@ -116,7 +125,7 @@ each bit. A rising edge of trim_start during a trim restarts it from code 16.
 | spice/ | one block a file: bias, tia, servo, core, mixer, lpf_ota, lpf, comparator, receiver |
 | rtl/ | offset_trim.sv and its d_cosim wrapper |
 | benches/ | ngspice decks, the command benches in Python, and the logic testbench |
-| lockin/ | demodulation extractor, gain-trim search, deck helpers |
+| lockin/ | demodulation extractor, gain-trim arithmetic and its simulation decks, deck helpers |
 | signoff/ | the locked limits, lockin.toml and pending |
 | tests/ | pytest; faults/ holds the planted-bug patches |
 | doc/ | design review, design failures |
