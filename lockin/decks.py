@@ -62,7 +62,8 @@ def preamble(sign, title, temp=None, vdd=None):
 # 0 V (the gated comparator, switched-off DAC bits) otherwise hold each step for extra iterations;
 # nodes near mid-rail converge to reltol x 0.9 V = 0.9 mV anyway. A 150 ms receiver run at tt took
 # 16% fewer iterations and read 98.7760 mV against 98.7756 mV; the nine offset trims at tt gave
-# the same worst trimmed offset (0.932 mV, seed 5) and untrimmed offsets within 4 uV.
+# the same worst trimmed offset (0.932 mV, seed 5), and the ends of their untrimmed range moved by
+# 4 uV at most.
 TRANSIENT_OPTIONS = ".option vntol=1e-5\n"
 
 

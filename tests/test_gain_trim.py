@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from lockin import decks, gain_search, gain_trim
