@@ -26,7 +26,7 @@ def transient_deck(sign, code, tone_a, dc_a, name):
     # offset trim, where it decides, keeps 7.
     deck += ".option trtol=14\n"
     deck += "vdd vdd 0 {vdd}\n"
-    deck += decks.PHOTODIODE.format(idc=dc_a, stimulus=f"sin(0 {tone_a} {REF_HZ})")
+    deck += decks.PHOTODIODE.format(idc=dc_a, stimulus=f"sin({dc_a} {tone_a} {REF_HZ})")
     deck += decks.reference_clock(REF_HZ)
     deck += decks.code_sources("gt", code, [f"gain_trim{bit}" for bit in range(5)])
     deck += decks.code_sources("dac", 16, [f"dac{bit}" for bit in range(5)])
@@ -36,14 +36,14 @@ def transient_deck(sign, code, tone_a, dc_a, name):
     deck += "\n".join([
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        "save v(out_p) v(out_n) v(xreceiver.tia_p) v(xreceiver.tia_n) i(vdd)",
+        "save v(out_p) v(out_n) v(xreceiver.tia_p) v(xreceiver.tia_n) i(vdd) i(vpd)",
         # 20 us steps at most: the trapezoidal integration of the rectified tone reads 0.13% low at
         # 20 us and 0.8% low at 50 us (tt, 150 ms runs)
         f"tran 20u {STOP_S} 0 20u",
         "let out_p = v(out_p)", "let out_n = v(out_n)",
         "let tia_p = v(xreceiver.tia_p)", "let tia_n = v(xreceiver.tia_n)",
-        "let idd = -i(vdd)",
-        f"wrdata {name}.txt out_p out_n tia_p tia_n idd",
+        "let idd = -i(vdd)", "let ipd = i(vpd)",
+        f"wrdata {name}.txt out_p out_n tia_p tia_n idd ipd",
         ".endc", ".end", ""])
     return deck
 
@@ -61,24 +61,34 @@ def main():
     print(f"cpu_trim_s = {trim['cpu_s']:.1f}")
 
     # three transients at the corner
-    runs = {"in_phase": (TONE_A, DC_A), "inverted": (-TONE_A, DC_A), "no_dc": (TONE_A, 0.0)}
+    runs = {"in_phase": (DC_A, TONE_A), "inverted": (DC_A, -TONE_A), "no_dc": (0.0, TONE_A)}
     jobs = {name: decks.start(transient_deck(sign, code, tone_a, dc_a, name), sign.folder, name)
-            for name, (tone_a, dc_a) in runs.items()}
+            for name, (dc_a, tone_a) in runs.items()}
     vout = {}
     for name, job in jobs.items():
         _, cpu = decks.finish(job)
         print(f"cpu_{name}_s = {cpu:.1f}")
-        data = demod.read_wrdata(sign.folder / f"{name}.txt", ["time", "out_p", "out_n", "tia_p", "tia_n", "idd"])
+        data = demod.read_wrdata(sign.folder / f"{name}.txt",
+                                 ["time", "out_p", "out_n", "tia_p", "tia_n", "idd", "ipd"])
+        ipd_dc, _ = demod.check_stimulus(data["time"], data["ipd"], REF_HZ, SETTLE_S, *runs[name])
+        print(f"ipd_{name}_ua = {ipd_dc * 1e6:.4f}")
         vout[name] = demod.period_mean(data["time"], data["out_p"] - data["out_n"], REF_HZ, SETTLE_S)
         if name == "in_phase":
-            tia_dc = demod.period_mean(data["time"], data["tia_p"] - data["tia_n"], REF_HZ, SETTLE_S)
+            tia = data["tia_p"] - data["tia_n"]
+            tia_window = demod.period_mean(data["time"], tia, REF_HZ, SETTLE_S)
+            tia_settled, tau = demod.settled_mean(data["time"], tia, REF_HZ, SETTLE_S, STOP_S)
             idd = demod.period_mean(data["time"], data["idd"], REF_HZ, SETTLE_S)
 
     print(f"vout_mv = {vout['in_phase'] * 1e3:.3f}")
     print(f"vout_inverted_mv = {vout['inverted'] * 1e3:.3f}")
     print(f"gain_kohm = {(vout['in_phase'] - vout['inverted']) / (2 * TONE_A) / 1e3:.3f}")
     print(f"dc_shift_pct = {abs(vout['in_phase'] - vout['no_dc']) / FULL_SCALE_V * 100:.4g}")
-    print(f"tia_dc_mv = {abs(tia_dc) * 1e3:.4g}")
+    # The servo is still pulling the residual in at the end of the run (its loop corner is a few
+    # hertz), so the row takes the larger of the measured mean and its settled value.
+    print(f"tia_dc_window_mv = {tia_window * 1e3:.4g}")
+    print(f"tia_dc_settled_mv = {tia_settled * 1e3:.4g}")
+    print(f"servo_tau_ms = {tau * 1e3:.3g}")
+    print(f"tia_dc_mv = {max(abs(tia_window), abs(tia_settled)) * 1e3:.4g}")
     print(f"idd_ua = {idd * 1e6:.2f}")
 
 

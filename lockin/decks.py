@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 PHOTODIODE = """\
 * photodiode: 20 pF, 100 MOhm shunt, 50 Ohm series; DC leaves the anode into in_p
-ipd pd_k pd_a dc {idc} {stimulus}
+* vpd reads the current that the source delivers
+ipd pd_k pd_i dc {idc} {stimulus}
+vpd pd_i pd_a 0
 cpd pd_a pd_k 20p
 rpd pd_a pd_k 100meg
 rsa pd_a in_p 50

@@ -105,6 +105,52 @@ def tone(time, values, ref_hz, settle_s, phase_s=0.0):
     return in_phase, quadrature
 
 
+def check_stimulus(time, current, ref_hz, settle_s, dc_a, tone_a):
+    """Mean and tone of the photodiode current that a run applied, held to what it asked for.
+
+    A transient takes a source's function and ignores its DC value, so a deck can quietly run
+    without its DC. Both must lie within 1% of the request; a run that asks for no DC is held to
+    1% of its tone. Returns the measured mean and in-phase amplitude.
+    """
+    mean = period_mean(time, current, ref_hz, settle_s)
+    in_phase, _ = tone(time, current, ref_hz, settle_s)
+    tolerance = 0.01 * max(abs(dc_a), abs(tone_a))
+    if abs(mean - dc_a) > tolerance:
+        raise WaveformError(f"photodiode DC {mean:.4g} A, the run asked for {dc_a:.4g} A")
+    if abs(in_phase - tone_a) > 0.01 * abs(tone_a):
+        raise WaveformError(f"photodiode tone {in_phase:.4g} A, the run asked for {tone_a:.4g} A")
+    return mean, in_phase
+
+
+def settled_mean(time, values, ref_hz, start_s, end_s, flat=5e-6):
+    """Final value and time constant of a slow exponential settling, from three window means.
+
+    The span from start_s to end_s is cut into three equal windows of whole reference periods.
+    Their means y1, y2 and y3 of a + b exp(-t/tau) keep the same ratio r = (y3 - y2)/(y2 - y1),
+    so a = y3 + (y3 - y2) r/(1 - r) and tau = -window/ln r. A span that moves by less than flat
+    counts as settled (tau 0); one that moves away or rings is an error.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    period = 1.0 / ref_hz
+    periods = math.floor((end_s - start_s) / period * (1 + 1e-9)) // 3
+    if periods < 1:
+        raise WaveformError(f"{start_s:g} to {end_s:g} s holds fewer than three reference periods")
+    if time[0] > start_s + 1e-12 or time[-1] < start_s + 3 * periods * period - 1e-12:
+        raise WaveformError(f"waveform from {time[0]:g} to {time[-1]:g} s does not cover {start_s:g} to {end_s:g} s")
+    window = periods * period
+    means = [_integral(time, values, start_s + k * window, start_s + (k + 1) * window) / window for k in range(3)]
+    first, second, third = means
+    if abs(third - first) < flat:
+        return third, 0.0
+    if first == second:
+        raise WaveformError("settling is not exponential: the first two windows are equal")
+    ratio = (third - second) / (second - first)
+    if not 0 < ratio < 1:
+        raise WaveformError(f"settling is not exponential: window means {first:.4g}, {second:.4g}, {third:.4g}")
+    return third + (third - second) * ratio / (1 - ratio), -window / math.log(ratio)
+
+
 def demodulated_output(path, ref_hz, settle_s, positive="out_p", negative="out_n"):
     """Mean of positive - negative over whole reference periods, from a wrdata file, in volts."""
     data = read_wrdata(path, ["time", positive, negative])

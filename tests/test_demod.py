@@ -149,3 +149,69 @@ def test_repeated_time_stamps_keep_the_later_row(tmp_path):
     data = demod.read_wrdata(path, ["time", "out_p"])
     assert data["time"].size == time.size
     assert data["out_p"][100] == 5.0
+
+
+def photodiode_current(dc_a, tone_a, end_s=0.02, points=20001):
+    time = np.linspace(0.0, end_s, points)
+    return time, dc_a + tone_a * np.sin(2 * math.pi * REF_HZ * time)
+
+
+def test_stimulus_with_its_dc_passes():
+    time, current = photodiode_current(10e-6, 1e-6)
+    mean, in_phase = demod.check_stimulus(time, current, REF_HZ, 0.005, 10e-6, 1e-6)
+    assert mean == pytest.approx(10e-6, rel=1e-4)
+    assert in_phase == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_stimulus_without_its_dc_fails():
+    # the source written 'dc 10u sin(0 1u 1k)': the transient carries the tone alone
+    time, current = photodiode_current(0.0, 1e-6)
+    with pytest.raises(demod.WaveformError, match="photodiode DC"):
+        demod.check_stimulus(time, current, REF_HZ, 0.005, 10e-6, 1e-6)
+
+
+def test_stimulus_dc_off_by_two_percent_fails():
+    time, current = photodiode_current(9.8e-6, 1e-6)
+    with pytest.raises(demod.WaveformError, match="photodiode DC"):
+        demod.check_stimulus(time, current, REF_HZ, 0.005, 10e-6, 1e-6)
+
+
+def test_stimulus_asked_without_dc_is_held_to_its_tone():
+    time, current = photodiode_current(0.0, 1e-6)
+    demod.check_stimulus(time, current, REF_HZ, 0.005, 0.0, 1e-6)
+    time, current = photodiode_current(0.05e-6, 1e-6)
+    with pytest.raises(demod.WaveformError, match="photodiode DC"):
+        demod.check_stimulus(time, current, REF_HZ, 0.005, 0.0, 1e-6)
+
+
+def test_stimulus_with_inverted_tone_fails():
+    time, current = photodiode_current(10e-6, -1e-6)
+    with pytest.raises(demod.WaveformError, match="photodiode tone"):
+        demod.check_stimulus(time, current, REF_HZ, 0.005, 10e-6, 1e-6)
+
+
+def test_settled_mean_finds_final_value_and_time_constant():
+    time = np.linspace(0.0, 0.15, 150001)
+    values = 1.3e-3 - 0.2e-3 * np.exp(-time / 0.062) + 0.5e-3 * np.sin(2 * math.pi * REF_HZ * time)
+    final, tau = demod.settled_mean(time, values, REF_HZ, 0.06, 0.15)
+    assert final == pytest.approx(1.3e-3, rel=1e-3)
+    assert tau == pytest.approx(0.062, rel=1e-2)
+
+
+def test_settled_mean_of_a_flat_waveform():
+    time = np.linspace(0.0, 0.15, 15001)
+    final, tau = demod.settled_mean(time, np.full(time.size, 35e-6), REF_HZ, 0.06, 0.15)
+    assert final == pytest.approx(35e-6)
+    assert tau == 0.0
+
+
+def test_settled_mean_fails_on_a_growing_residual():
+    time = np.linspace(0.0, 0.15, 15001)
+    with pytest.raises(demod.WaveformError, match="not exponential"):
+        demod.settled_mean(time, 1e-3 * np.exp(time / 0.05), REF_HZ, 0.06, 0.15)
+
+
+def test_settled_mean_fails_on_a_short_waveform():
+    time = np.linspace(0.0, 0.1, 10001)
+    with pytest.raises(demod.WaveformError, match="does not cover"):
+        demod.settled_mean(time, np.zeros(time.size), REF_HZ, 0.06, 0.15)
