@@ -1,10 +1,12 @@
 Filter DC gain, unit gain, f0 and offset DAC step
 
-* supplies and bias
+.include ../spice/bias.spice
+
+* supply and bias
+* The filter and each unit under test take ib_lpf from a bias block of their own.
 vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
-ibias vdd ib 1u
-ibias_a vdd ib_a 1u
+xref vdd 0 vcm ref_tia ref_servo ib ref_cmp bias
+xref_a vdd 0 vcm_a a_tia a_servo ib_a a_cmp bias
 
 * input through the mixer's switch resistance
 vdiff dp dm dc 0 ac 1
@@ -47,7 +49,7 @@ ca_op oa_p 0 45p
 ca_on oa_n 0 45p
 
 * the small unit of the second integrator and damping, held the same way
-ibias_b vdd ib_b 1u
+xref_b vdd 0 vcm_b b_tia b_servo ib_b b_cmp bias
 xbias_b vdd 0 ib_b vbp_b vbnc_b vbpc_b lpf_bias
 cb_p ga ub_p 1
 cb_n 0 ub_n 1

@@ -1,9 +1,11 @@
 Filter unit common-mode loop, broken at the CMFB sense of each node
 
-* supplies and bias
+.include ../spice/bias.spice
+
+* supply and bias
+* Each filter bias input takes ib_lpf from a bias block of its own, as the receiver's filter does.
 vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
-ibias vdd ib 1u
+xref vdd 0 vcm ref_tia ref_servo ib ref_cmp bias
 xbias vdd 0 ib vbp vbnc vbpc lpf_bias
 
 * the filter built from its units, input at vcm through the mixer's switches
@@ -30,7 +32,7 @@ cload_p out_p 0 0.5p
 cload_n out_n 0 0.5p
 
 * the filter cell itself at code 16, which also brings lpf_ota and lpf_bias into the netlist
-ibias_dut vdd ib_dut 1u
+xref_dut vdd 0 vcm_dut dut_tia dut_servo ib_dut dut_cmp bias
 vcode_hi code_hi 0 {vdd}
 rcode4 code_hi dac4 1k
 rcode_lo 0 dac_lo 1k

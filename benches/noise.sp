@@ -1,33 +1,9 @@
 * Core input-referred current noise at 1 kHz with the photodiode model
 
-* supplies and bias
-vdd vdd 0 {vdd}
-ibt vdd ib_tia 5u
-ibs vdd ib_servo 5u
-vcm0 vcm_src 0 {vdd/2}
-rcm vcm_src vcm 100k
+.include core_fixture.sp
 
-* gain code 14
-vg0 g0 0 0
-vg1 g1 0 {vdd}
-vg2 g2 0 {vdd}
-vg3 g3 0 {vdd}
-vg4 g4 0 0
-rg0 g0 gain_trim0 1k
-rg1 g1 gain_trim1 1k
-rg2 g2 gain_trim2 1k
-rg3 g3 gain_trim3 1k
-rg4 g4 gain_trim4 1k
-
-* photodiode, 10 uA DC
-ipd in_n pd dc 10u ac 1
-cpd in_n pd 20p
-rpd in_n pd 100meg
-rser pd in_p 50
-
-* mixer and filter input
-cl_p tia_p 0 2p
-cl_n tia_n 0 2p
+* 10 uA of photodiode DC, AC input for the noise
+.param photo_dc=10u photo_ac=1
 
 xdut vdd 0 in_p in_n tia_p tia_n tia_p tia_n tia_p tia_n vcm ib_tia ib_servo gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 core
 
@@ -70,12 +46,25 @@ foreach dev xroi_p.rbody xroi_p.rhead xroi_n.rbody xroi_n.rhead xrpr.rbody xrpr.
   let int2 = int2 + onoise_r.xdut.xservo.$dev
 end
 
-* the rest is the op amp and its switches
+* bias block, which reaches the output through the servo tail
+let bias2 = 0
+foreach dev xmn1a.msky130_fd_pr__nfet_01v8 xmn1b.msky130_fd_pr__nfet_01v8 xmn1c.msky130_fd_pr__nfet_01v8 xmn1d.msky130_fd_pr__nfet_01v8 xmn2a.msky130_fd_pr__nfet_01v8 xmn2b.msky130_fd_pr__nfet_01v8 xmn2c.msky130_fd_pr__nfet_01v8 xmn2d.msky130_fd_pr__nfet_01v8 xmp3a.msky130_fd_pr__pfet_01v8 xmp3b.msky130_fd_pr__pfet_01v8 xmp3c.msky130_fd_pr__pfet_01v8 xmp3d.msky130_fd_pr__pfet_01v8 xmp4a.msky130_fd_pr__pfet_01v8 xmp4b.msky130_fd_pr__pfet_01v8 xmp4c.msky130_fd_pr__pfet_01v8 xmp4d.msky130_fd_pr__pfet_01v8 xms2.msky130_fd_pr__nfet_01v8 xms3.msky130_fd_pr__nfet_01v8
+  let bias2 = bias2 + onoise.m.xbias.$dev
+end
+foreach dev xms1a.msky130_fd_pr__pfet_01v8 xms1b.msky130_fd_pr__pfet_01v8 xms1c.msky130_fd_pr__pfet_01v8 xms1d.msky130_fd_pr__pfet_01v8 xmtia1.msky130_fd_pr__pfet_01v8 xmtia2.msky130_fd_pr__pfet_01v8 xmtia3.msky130_fd_pr__pfet_01v8 xmtia4.msky130_fd_pr__pfet_01v8 xmtia5.msky130_fd_pr__pfet_01v8 xmservo1.msky130_fd_pr__pfet_01v8 xmservo2.msky130_fd_pr__pfet_01v8 xmservo3.msky130_fd_pr__pfet_01v8 xmservo4.msky130_fd_pr__pfet_01v8 xmservo5.msky130_fd_pr__pfet_01v8 xmlpf.msky130_fd_pr__pfet_01v8 xmcmp.msky130_fd_pr__pfet_01v8
+  let bias2 = bias2 + onoise.m.xbias.$dev
+end
+foreach dev xrs.rbody xrs.rhead xrt1.rbody xrt1.rhead xrt2.rbody xrt2.rhead xrt3.rbody xrt3.rhead xrt4.rbody xrt4.rhead xrb1.rbody xrb1.rhead xrb2.rbody xrb2.rhead xrb3.rbody xrb3.rhead xrb4.rbody xrb4.rhead
+  let bias2 = bias2 + onoise_r.xbias.$dev
+end
+
+* the rest is the op amp, its switches and the mixer and filter load
 let in_pa = 1e12*sqrt(inoise_spectrum)
 let rf_pa = 1e12*sqrt(rf2*to_input)
 let servo_src_pa = 1e12*sqrt(src2*to_input)
 let servo_int_pa = 1e12*sqrt(int2*to_input)
-let tia_pa = 1e12*sqrt((onoise_spectrum - rf2 - src2 - int2)*to_input)
+let bias_pa = 1e12*sqrt(bias2*to_input)
+let tia_pa = 1e12*sqrt((onoise_spectrum - rf2 - src2 - int2 - bias2)*to_input)
 let servo_pa = 1e12*sqrt((src2 + int2)*to_input)
 echo "in_pa = $&in_pa"
 echo "rf_pa = $&rf_pa"
@@ -83,5 +72,6 @@ echo "tia_pa = $&tia_pa"
 echo "servo_pa = $&servo_pa"
 echo "servo_src_pa = $&servo_src_pa"
 echo "servo_int_pa = $&servo_int_pa"
+echo "bias_pa = $&bias_pa"
 .endc
 .end

@@ -1,41 +1,15 @@
 * TIA differential and common-mode loop gain, Tian injection between tia and fb
 
-.param run=1
+.include core_fixture.sp
 
-* supplies and bias
-vdd vdd 0 {vdd}
-ibt vdd ib_tia 5u
-ibs vdd ib_servo 5u
-vcm0 vcm_src 0 {vdd/2}
-rcm vcm_src vcm 100k
-
-* gain code 14
-vg0 g0 0 0
-vg1 g1 0 {vdd}
-vg2 g2 0 {vdd}
-vg3 g3 0 {vdd}
-vg4 g4 0 0
-rg0 g0 gain_trim0 1k
-rg1 g1 gain_trim1 1k
-rg2 g2 gain_trim2 1k
-rg3 g3 gain_trim3 1k
-rg4 g4 gain_trim4 1k
-
-* photodiode, 10 uA DC
-ipd in_n pd 10u
-cpd in_n pd 20p
-rpd in_n pd 100meg
-rser pd in_p 50
+* 10 uA of photodiode DC
+.param run=1 photo_dc=10u photo_ac=0
 
 * probe: voltage runs 1 and 3, current runs 2 and 4, differential runs 1 and 2
 vi_p tia_p fb_p dc 0 ac {run==1 ? 1 : (run==3 ? 1 : 0)}
 vi_n tia_n fb_n dc 0 ac {run==1 ? -1 : (run==3 ? 1 : 0)}
 ii_p 0 tia_p dc 0 ac {run==2 ? 1 : (run==4 ? 1 : 0)}
 ii_n 0 tia_n dc 0 ac {run==2 ? -1 : (run==4 ? 1 : 0)}
-
-* mixer and filter input
-cl_p tia_p 0 2p
-cl_n tia_n 0 2p
 
 xdut vdd 0 in_p in_n tia_p tia_n fb_p fb_n tia_p tia_n vcm ib_tia ib_servo gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 core
 

@@ -128,3 +128,42 @@ every corner and CI does not.
      - The start is the rising edge of trim_start after a two-stage synchroniser; minimum width
        two ref periods; trim_done is valid three ref periods after the rise.
      - trim_rtl: held request, repeat trim, restart during a trim
+
+Review of the first receiver
+----------------------------
+
+The runs of the first whole receiver were reviewed against the conventions of the benches. Three
+findings followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 30 30 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1 Transients without DC
+     - dc_rejection and dc_residual unproven
+     - The photodiode source ``dc 1e-05 sin(0 1e-06 1000.0)`` carries its DC only in the
+       operating point, so the in_phase and no_dc runs at tt were byte-identical.
+     - The DC is the sine's offset, and the receiver bench measures the applied current through a
+       0 V source and fails unless its mean is within 1% of the request. The residual is taken
+       as the larger of its 70 to 150 ms mean and its fitted settled value.
+     - receiver prints ipd_in_phase_ua, tia_dc_settled_mv and servo_tau_ms; tests/test_demod.py
+       fails a run without DC
+   * - T2 Block benches on ideal bias
+     - fails input_noise
+     - With the beta multiplier's currents instead of 5 uA sources the core's noise read 5.52,
+       7.08 and 4.70 pA/rtHz, because the servo tail copies ib_servo's noise.
+     - Block benches take their bias from the bias block and the core is loaded by the mixer and
+       the filter. The beta multiplier runs four W 16, L 16 units a branch.
+     - noise prints in_pa and bias_pa; tia_loop, servo_loop, lpf_loop and bias_startup at every
+       corner
+   * - T3 Servo corner at 10 uA only
+     - servo_corner optimistic
+     - The balanced pair at 0 uA has the higher corner, 4.51 Hz at ff_hot against 4.41 Hz.
+     - servo_loop runs 0 and 10 uA and judges the higher corner and the lower margin.
+     - servo_loop prints corner_0ua_hz and corner_10ua_hz
+

@@ -113,6 +113,21 @@ Pair of L 4 broke the receiver's operating point
    With a W 128 L 4 pair the receiver's DC operating point stopped converging. L 3 converges, at a
    cost of 0.04 pA/rtHz.
 
+Input noise of 5.5 to 7.1 pA/rtHz with the real bias
+   Biased from the beta multiplier instead of ideal 5 uA sources, the core read 5.52, 7.08 and
+   4.70 pA/rtHz at tt, ss_cold and ff_hot. With DC on the inputs the steering pair splits its
+   tail unequally, so part of the tail's noise reaches the TIA input, and the tail copies
+   ib_servo eight times. At ss_cold the beta multiplier's NMOS and PMOS units gave 4.3 and
+   4.5 pA/rtHz of it and its resistor 1.1. The beta multiplier now runs four units of W 16, L 16
+   a branch at 4 uA, and the output mirrors are units of the same size, so the core's flicker and
+   resistor noise fall by about four. The noise reads 2.20, 2.28 and 2.57 pA/rtHz with the unit
+   currents within 1.3% of the old ones; the bias now starts in 12 to 17 us instead of 10.
+
+Servo corner judged at 10 uA only
+   At 0 uA the steering pair is balanced, its transconductance is highest and so is the servo's
+   corner: 2.71, 1.55 and 4.51 Hz at tt, ss_cold and ff_hot against 2.59, 1.41 and 4.41 Hz at
+   10 uA. servo_loop runs both and its corner_hz is the higher one.
+
 Filter
 ------
 
@@ -218,6 +233,24 @@ Gain-trim search hung on operating points
    The whole receiver's operating point needed true gmin stepping, about a minute each, and one of
    the codes fell back to a transient operating point. The core's transimpedance and the filter's
    DC gain are now found in two small decks.
+
+Block benches biased by ideal sources
+   The core benches took ideal 5 uA currents and an ideal vcm, the filter benches 1 uA, and the
+   core was loaded by 2 pF. The beta multiplier gives 4.0 uA at ss_cold and 6.6 uA at ff_hot, so
+   the benches missed the corner's bias, and the noise with it (previous entry). Every block
+   bench now takes its bias from the bias block, and the core benches share one fixture
+   (benches/core_fixture.sp) with the mixer and the filter as the core's load. The TIA margin
+   reads 75.0, 79.1 and 71.3 degrees at tt, ss_cold and ff_hot instead of 74.4, 83.4 and 66.3.
+
+Receiver transients without their DC
+   The photodiode source was written ``dc 1e-05 sin(0 1e-06 1000.0)``. A transient takes the
+   source's function and ignores its DC value, so the 10 uA was present only in the operating
+   point: the in_phase and no_dc runs at tt were byte-identical, dc_shift_pct printed 0 and the
+   TIA output DC read 0.035 mV with nothing to reject. The DC is now the sine's offset, a 0 V
+   source in series reads the current that the run applied, and the bench fails unless its mean
+   is within 1% of the request (tests/test_demod.py holds a run without DC to that). With the DC
+   present the TIA output holds 1.10 mV at the start and settles to 1.31 mV with a 62 ms time
+   constant (``signoff sim signoff/lockin.toml receiver --corner tt``, commit 173a312).
 
 SPICE comments
 --------------

@@ -2,12 +2,27 @@
 
 .subckt bias vdd vss vcm ib_tia ib_servo ib_lpf ib_cmp
 
-* beta multiplier, 1 uA a branch
-xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, weak inversion at 1 uA
-xmn2 vp vn ns vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight times xmn1, long L against supply pull
-xrs ns vss vss sky130_fd_pr__res_high_po w=0.35 l=74 $ about 70 kOhm sets 1 uA from nUT ln K
-xmp3 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit mirror, long L for output match
-xmp4 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain sits at an NMOS VGS like the outputs
+* beta multiplier, 4 uA a branch
+* The servo's sink tail copies ib_servo eight times, and with DC on the inputs part of that copy
+* reaches the TIA input as noise. Four units a branch at W 16 L 16 keep the core's flicker and
+* resistor noise under 1 pA/rtHz at the input.
+xmn1a vn vn vss vss sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, weak inversion at 1 uA
+xmn1b vn vn vss vss sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn1c vn vn vss vss sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn1d vn vn vss vss sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn2a vp vn ns vss sky130_fd_pr__nfet_01v8 w=256 l=16 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ eight times a xmn1 unit, long L against supply pull
+xmn2b vp vn ns vss sky130_fd_pr__nfet_01v8 w=256 l=16 ad=74.24 as=74.24 pd=512.58 ps=512.58
+xmn2c vp vn ns vss sky130_fd_pr__nfet_01v8 w=256 l=16 ad=74.24 as=74.24 pd=512.58 ps=512.58
+xmn2d vp vn ns vss sky130_fd_pr__nfet_01v8 w=256 l=16 ad=74.24 as=74.24 pd=512.58 ps=512.58
+xrs ns vss vss sky130_fd_pr__res_high_po w=0.35 l=17.6 $ about 18 kOhm sets 4 uA from nUT ln K
+xmp3a vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit, the outputs' size
+xmp3b vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3c vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3d vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4a vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drain sits at an NMOS VGS like the outputs
+xmp4b vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4c vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4d vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * start-up
 * The pull-up is always on, so it is kept near 0.3 uA. Once vn rises, xms2 holds x low and xms3 is off.
@@ -19,18 +34,18 @@ xms2 x vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xms3 vp x vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kicks the PMOS gate low
 
 * output mirrors
-xmtia1 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units, repeated for ratio match
-xmtia2 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtia3 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtia4 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtia5 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmservo1 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units
-xmservo2 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmservo3 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmservo4 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmservo5 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlpf ib_lpf vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-xmcmp ib_cmp vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+xmtia1 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ five units, repeated for ratio match
+xmtia2 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmtia3 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmtia4 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmtia5 ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmservo1 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ five units
+xmservo2 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmservo3 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmservo4 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmservo5 ib_servo vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmlpf ib_lpf vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
+xmcmp ib_cmp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
 
 * vcm divider, about 1.5 uA
 xrt1 vdd t1 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ four 150 kOhm segments a side
