@@ -56,7 +56,8 @@ every corner and CI does not.
      - fails input_noise
      - The OTA's output noise on the integrator cap reaches the sinks almost unattenuated at 1 kHz.
      - Sub-nA OTA output branches and large integrator caps, with 0.8 pA/rtHz budgeted.
-     - noise prints in_pa and its largest contributors at every corner
+     - noise prints in_pa at every corner; noise_parts lists the contributors on the schematic
+       (make review)
    * - R7 Untrimmed offset budget
      - costs trim range
      - A 5 mV input sigma per unit gives 10 to 15 mV at the output.

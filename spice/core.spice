@@ -6,9 +6,4 @@
 xtia vdd vss in_p in_n tia_p tia_n fb_p fb_n vcm ib_tia gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 tia
 xservo vdd vss in_p in_n sense_p sense_n ib_servo servo
 
-* estimated wire loads
-cw_tp tia_p vss 100f
-cw_tn tia_n vss 100f
-cw_sp sense_p vss 50f
-cw_sn sense_n vss 50f
 .ends core

@@ -69,8 +69,15 @@ xmnk_n int_p ncas nk_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 p
 
 * integrating capacitor
 * Floating between the outputs, so the common mode has only small parasitics and settles in milliseconds.
-xci1 int_p int_n sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xci2 int_p int_n sky130_fd_pr__cap_mim_m3_2 w=100 l=100
+* The m3_2 units sit on the m3_1 units and share their met4 (int_p), so xci2 has int_n on top.
+xci1_0 int_p int_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ four 50 um units, 100 x 100 in all
+xci1_1 int_p int_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci1_2 int_p int_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci1_3 int_p int_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci2_0 int_n int_p sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xci2_1 int_n int_p sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xci2_2 int_n int_p sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xci2_3 int_n int_p sky130_fd_pr__cap_mim_m3_2 w=50 l=50
 
 * The common mode of int_p and int_n swings far more than the difference, and the unequal pair
 * turns part of that swing into a difference. A small cap to vss on each side holds it down.
@@ -89,14 +96,4 @@ xmpk_p int_p pcas pk_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.1
 xmcm_n pk_n cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near 100 pA
 xmpk_n int_n pcas pk_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode
 
-* estimated wire loads
-cw_inp in_p vss 100f
-cw_inn in_n vss 100f
-cw_intp int_p vss 50f
-cw_intn int_n vss 50f
-cw_stail stail vss 30f
-cw_tails tail_s vss 20f
-cw_dbp db_p vss 10f
-cw_dbn db_n vss 10f
-cw_cmb cmb vss 10f
 .ends servo

@@ -20,9 +20,15 @@ xm6 tia_p x_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48
 xm7 tia_n x_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm about 400 uS puts p2 near 5 MHz
 
 * Miller compensation
-xcc_p z_p x_p sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xcc_p_0 z_p x_p sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5 $ four 32.5 um units, 65 x 65 in all
+xcc_p_1 z_p x_p sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
+xcc_p_2 z_p x_p sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
+xcc_p_3 z_p x_p sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
 xrz_p tia_p z_p vss sky130_fd_pr__res_high_po w=1 l=20 $ 7.4 kOhm puts the zero near 4 MHz, above the crossover, for margin at ff_hot
-xcc_n z_n x_n sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+xcc_n_0 z_n x_n sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
+xcc_n_1 z_n x_n sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
+xcc_n_2 z_n x_n sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
+xcc_n_3 z_n x_n sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5
 xrz_n tia_n z_n vss sky130_fd_pr__res_high_po w=1 l=20
 
 * CMFB on the far end of the probe
@@ -42,7 +48,10 @@ xrs3_p r4_p r3_p vss sky130_fd_pr__res_high_po w=4 l=47.07
 xrs2_p r3_p r2_p vss sky130_fd_pr__res_high_po w=4 l=22.90
 xrs1_p r2_p r1_p vss sky130_fd_pr__res_high_po w=4 l=10.82
 xrs0_p r1_p in_p vss sky130_fd_pr__res_high_po w=4 l=4.77
-xcf_p fb_n in_p sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcf_p_0 fb_n in_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ four 50 um units, 100 x 100 in all
+xcf_p_1 fb_n in_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf_p_2 fb_n in_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf_p_3 fb_n in_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * feedback, fb_p to in_n
 xrb_n fb_p r5_n vss sky130_fd_pr__res_high_po w=1 l=98.41
@@ -51,7 +60,10 @@ xrs3_n r4_n r3_n vss sky130_fd_pr__res_high_po w=4 l=47.07
 xrs2_n r3_n r2_n vss sky130_fd_pr__res_high_po w=4 l=22.90
 xrs1_n r2_n r1_n vss sky130_fd_pr__res_high_po w=4 l=10.82
 xrs0_n r1_n in_n vss sky130_fd_pr__res_high_po w=4 l=4.77
-xcf_n fb_p in_n sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcf_n_0 fb_p in_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf_n_1 fb_p in_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf_n_2 fb_p in_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf_n_3 fb_p in_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * gain trim switches
 * A high bit opens its switch and puts the segment in circuit. The switches are wide because they sit near mid-rail at 1.62 V.
@@ -86,13 +98,4 @@ xt4pp r5_p gain_trim4 r4_p vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 a
 xt4nn r5_n trim4_b r4_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xt4pn r5_n gain_trim4 r4_n vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* estimated wire loads
-cw_inp in_p vss 100f
-cw_inn in_n vss 100f
-cw_xp x_p vss 20f
-cw_xn x_n vss 20f
-cw_tp tia_p vss 50f
-cw_tn tia_n vss 50f
-cw_cms cms vss 10f
-cw_cmc cmc vss 10f
 .ends tia
