@@ -173,6 +173,40 @@ Small unit's output common mode 17 mV high
    0.23, and a wider diode at the sinks' length copied less still (narrow-width effect). A W 1 L 20
    diode copies 0.228 and leaves the out node 2 mV from vcm.
 
+Core layout
+-----------
+
+Diffusion too far from its tap
+   xmpc1, drawn as one unit of two 31.25 um fingers, left the middle of its p-diffusion more than
+   15 um from the n-tap ring (Magic LU.3). It is now two units of 15.6 um fingers.
+
+Series resistors compared by their summed length
+   The first layout split long resistors into segments and shortened them to make up for the
+   model's extra heads (about 720 Ohm at W 0.35, 300 at W 1, 83 at W 4). LVS merges series
+   resistors and compares their summed length within 1%, so 18.83 um drawn failed against 20. Each
+   resistor is now one straight column at its full length, and series resistors meet head to head
+   in metal, so the extracted resistance equals the schematic's.
+
+Wire loads refused by LVS
+   The estimated wire loads are ideal capacitors, which LVS refuses. They were removed from the
+   core's schematics once the layout matched, and every bench that holds the core now simulates
+   its extraction.
+
+Stacked MIM capacitors
+   via3 may not touch cap2m (Magic cap2m.8) and other met3 or met4 must stay 1.34 um from capm or
+   cap2m (capm.11, cap2m.11). The m3_2 units are shifted 3 um off the m3_1 via3 strip, and the
+   capacitor pins sit 1.5 um clear. The stacked pair shares met4, so xci2 is written with int_n
+   first and both capacitors have int_p on met4.
+
+Extracted core slowed the whole receiver
+   The first drawn core split its devices into narrow fingers (the 80 um trim switches into eight),
+   and the extraction held 317 transistors against 100 in the schematic. A 150 ms receiver
+   transient at tt took 142 CPU seconds against 83 for the schematic, with 4694 equations against
+   3454 (`rusage` of the in_phase deck, machine shared with other runs). Fingers are now at most
+   about 20 um wide and the extraction holds 188 transistors; the same run takes 111 to 131 CPU
+   seconds in a bench run on the shared machine, of which about 64% is device evaluation and 17%
+   LU factorisation over 13,400 time points and 39,300 iterations.
+
 Benches
 -------
 
