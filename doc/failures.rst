@@ -203,9 +203,11 @@ Extracted core slowed the whole receiver
    and the extraction held 317 transistors against 100 in the schematic. A 150 ms receiver
    transient at tt took 142 CPU seconds against 83 for the schematic, with 4694 equations against
    3454 (`rusage` of the in_phase deck, machine shared with other runs). Fingers are now at most
-   about 20 um wide and the extraction holds 188 transistors; the same run takes 111 to 131 CPU
-   seconds in a bench run on the shared machine, of which about 64% is device evaluation and 17%
-   LU factorisation over 13,400 time points and 39,300 iterations.
+   about 20 um wide and the extraction holds 188 transistors (4049 equations). The three
+   transients of one receiver bench run at tt took 111 to 131 CPU seconds, and the in_phase deck
+   run again with `rusage` took 137, both on the shared machine. Of that run's transient analysis
+   64% is device evaluation and 17% LU factorisation, over 13,400 time points and 39,300
+   iterations.
 
 Benches
 -------
