@@ -4,7 +4,7 @@ CONFIG := signoff/lockin.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners trim review test pytest signoff layout
+.PHONY: typ corners trim review test pytest signoff layout crossings powerup mismatch
 
 # whole receiver at typical: 1 kHz, 1 uA tone on 10 uA DC, 20 pF photodiode
 typ: layout
@@ -30,6 +30,34 @@ layout:
 # offset-trim logic in Icarus
 trim:
 	$(SIGNOFF) sim $(CONFIG) trim_rtl
+
+# Runs that CI does not reach, each writing its table in doc/. A case that fails stays in the table
+# as failed, and the generator exits non-zero after writing a table with any miss or failure.
+CROSSINGS := corners/crossings.toml
+BLOCK_BENCHES := noise tia_loop servo_loop lpf_loop bias_startup
+CI_CORNERS := tt,ss_cold,ff_hot
+TONES := tone_hz=100,2000
+# sim OUT ARGS: one signoff sim into build/OUT, with its summary and the commit it ran on beside it
+sim = mkdir -p build/$(dir $(1)) && git describe --always --dirty > build/$(1).commit && \
+	$(SIGNOFF) sim $(2) --out build/$(1) | tee build/$(1).log
+
+# receiver and block benches at the crossings, and the receiver at 100 Hz and 2 kHz at the CI corners
+crossings:
+	$(call sim,crossings/receiver,$(CROSSINGS) receiver -j 1)
+	$(call sim,crossings/tones,$(CONFIG) receiver --corner $(CI_CORNERS) --at $(TONES) -j 1)
+	$(call sim,crossings/blocks,$(CROSSINGS) $(BLOCK_BENCHES) -j 4)
+	$(PYTHON) doc/tables.py crossings
+
+# whole receiver from a supply ramp with 0 and 10 uA of DC at the CI corners
+powerup:
+	$(call sim,powerup/run,$(CONFIG) receiver_powerup --corner $(CI_CORNERS) -j 2)
+	$(PYTHON) doc/tables.py powerup
+
+# untrimmed offset over 32 seeds, and the trim over 8 seeds with its code held at 100 Hz to 2 kHz
+mismatch:
+	$(call sim,mismatch/untrimmed,$(CONFIG) offset_untrimmed --corner tt --samples 32 -j 2)
+	$(call sim,mismatch/held,$(CONFIG) offset_held --corner tt --samples 8 -j 2)
+	$(PYTHON) doc/tables.py mismatch
 
 test: pytest signoff
 

@@ -23,6 +23,7 @@ START_S = 0.06025
 # synchroniser, settling interval and five bits, then one more interval to settle
 DONE_S = START_S + (3 + 6 * WAIT_CYCLES) / REF_HZ
 FINAL_FROM_S = DONE_S + 0.030
+POWERUP_S = 0.8
 STOP_S = FINAL_FROM_S + 0.020
 
 
@@ -36,16 +37,22 @@ def compile_logic(folder):
         raise decks.BenchError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def receiver_part(sign, title, gain_code):
-    """The receiver with its photodiode (10 uA, no tone), reference, gain code and host inputs."""
-    vdd = sign.vdd
+def receiver_only(sign, title, gain_code, ref_hz=REF_HZ):
+    """The receiver with its photodiode (10 uA, no tone), reference and gain code."""
     deck = decks.preamble(sign, title)
     deck += "vdd vdd 0 {vdd}\n"
     deck += decks.PHOTODIODE.format(idc=DC_A, stimulus="")
-    deck += decks.reference_clock(REF_HZ)
+    deck += decks.reference_clock(ref_hz)
     deck += decks.code_sources("gt", gain_code, [f"gain_trim{bit}" for bit in range(5)])
     deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
              " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+    return deck
+
+
+def receiver_part(sign, title, gain_code):
+    """The receiver as receiver_only, with the host inputs of the trim logic."""
+    vdd = sign.vdd
+    deck = receiver_only(sign, title, gain_code)
 
     # host inputs: reset released at 1 ms, a start pulse of three reference periods
     deck += f"vrst rst_n 0 pwl(0 0 1m 0 1.01m {vdd})\n"
@@ -76,20 +83,76 @@ def static_deck(sign, gain_code):
     return deck
 
 
-def nodesets(log):
-    """.nodeset lines from the node voltages that 'print all' wrote, held nodes and branches left out."""
-    lines = []
+def powerup_deck(sign, gain_code):
+    """The receiver from a supply ramp, with the logic's outputs low and the reference held low.
+
+    For some mismatch draws of the extracted core gmin and source stepping fail on the static
+    operating point too, and ngspice's transient operating point lands on a second solution with
+    the TIA saturated (seed 3 at tt: in_p at 1.47 V). A real power-up reaches the working state, and
+    POWERUP_S leaves the servo settled to about 1% at ss_cold (130 ms time constant). Only the last
+    points are kept, as an ASCII raw file.
+    """
+    deck = receiver_part(sign, "* offset trim: power-up with static logic outputs", gain_code)
+    swaps = (("vdd vdd 0 {vdd}\n", "vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n"),
+             (decks.reference_clock(REF_HZ), "vref ref_drive 0 0\nrref ref_drive ref 1k\n"))
+    for old, new in swaps:
+        if old not in deck:
+            raise decks.BenchError(f"power-up deck: no line '{old.strip()}' to replace")
+        deck = deck.replace(old, new)
+    deck += "vhalf half_drive 0 0\n" + "".join(f"vc{bit} c{bit}_drive 0 0\n" for bit in range(5))
+    deck += decks.TRANSIENT_OPTIONS
+    deck += "\n".join([".control", "set filetype=ascii",
+                       f"tran 1m {POWERUP_S} {POWERUP_S - 1.5e-3:.4f} 1m uic", "write static_powerup.raw",
+                       ".endc", ".end", ""])
+    return deck
+
+
+def operating_point(log):
+    """Node voltages from the 'name = value' lines that 'print all' wrote."""
+    values = {}
     for line in log.splitlines():
         name, sep, value = line.partition(" = ")
         name = name.strip()
-        if not sep or " " in name or "#" in name or name in HELD_NODES or name.endswith("_drive"):
+        if not sep or " " in name:
             continue
         try:
-            lines.append(f".nodeset v({name})={float(value):.9g}")
+            values[name] = float(value)
         except ValueError:
             raise decks.BenchError(f"unreadable operating point line '{line.strip()}'") from None
+    return values
+
+
+def final_state(path):
+    """Node voltages at the last point of an ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise decks.BenchError(f"{path.name}: no raw file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise decks.BenchError(f"{path.name}: not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[first:first + count]]
+    # points are separated by blank lines
+    block = [line for line in lines[start:] if line.strip()]
+    if len(block) < count or len(block) % count:
+        raise decks.BenchError(f"{path.name}: {len(block)} value lines for {count} variables")
+    last = block[-count:]
+    try:
+        numbers = [float(last[0].split()[1])] + [float(line) for line in last[1:]]
+    except (IndexError, ValueError):
+        raise decks.BenchError(f"{path.name}: unreadable values") from None
+    return {name[2:-1]: value for name, value in zip(names, numbers) if name.startswith("v(")}
+
+
+def nodesets(values):
+    """.nodeset lines for every node voltage, held nodes and internal device nodes left out."""
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in values.items()
+             if "#" not in name and name not in HELD_NODES and not name.endswith("_drive")]
     if not any("xreceiver.xlpf.mid_p" in line for line in lines):
-        raise decks.BenchError("static operating point: no filter node in the log")
+        raise decks.BenchError("static state: no filter node")
     return "".join(line + "\n" for line in lines)
 
 
@@ -131,16 +194,24 @@ def trim_deck(sign, gain_code, hints):
     return deck
 
 
-def main():
-    sign = decks.Sign.from_environment()
+def trim(sign):
+    """Run the trim at the gain code of the process and print its figures; return the gain and held codes."""
     compile_logic(sign.folder)
     # the receiver runs at the gain code found for its process, as the receiver bench finds it
     search = gain_search.find(sign)
     print(f"gain_code = {search['code']}")
     print(f"cpu_gain_search_s = {search['cpu_s']:.1f}")
-    log, cpu_op = decks.run(static_deck(sign, search["code"]), sign.folder, "static_op")
+    try:
+        log, cpu_op = decks.run(static_deck(sign, search["code"]), sign.folder, "static_op")
+        state, powered = operating_point(log), 0
+    except decks.BenchError as error:
+        if "Transient op" not in str(error):
+            raise
+        _, cpu_op = decks.run(powerup_deck(sign, search["code"]), sign.folder, "static_powerup")
+        state, powered = final_state(sign.folder / "static_powerup.raw"), 1
+    print(f"static_from_powerup = {powered}")
     print(f"cpu_static_op_s = {cpu_op:.1f}")
-    _, cpu = decks.run(trim_deck(sign, search["code"], nodesets(log)), sign.folder, "trim")
+    _, cpu = decks.run(trim_deck(sign, search["code"], nodesets(state)), sign.folder, "trim")
     print(f"cpu_trim_s = {cpu:.1f}")
 
     data = demod.read_wrdata(sign.folder / "trim.txt", ["time", "out_p", "out_n", "done", "c0", "c1", "c2", "c3", "c4"])
@@ -159,6 +230,11 @@ def main():
     print(f"trimmed_signed_mv = {trimmed * 1e3:.3f}")
     print(f"offset_mv = {abs(trimmed) * 1e3:.3f}")
     print(f"headroom_lsb = {min(code, 31 - code)}")
+    return {"gain_code": search["code"], "code": code, "trimmed_v": trimmed}
+
+
+def main():
+    trim(decks.Sign.from_environment())
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-receiver bench: gain trim at 27 C and 1.8 V, then three transients at the corner."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -8,12 +9,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lockin import decks, demod, gain_search  # noqa: E402
 
-REF_HZ = gain_search.TONE_HZ
+# the tone and reference frequency; a corner's tone_hz parameter sets it
+REF_HZ = float(os.environ.get("SIGNOFF_TONE_HZ", gain_search.TONE_HZ))
 TONE_A = 1e-6
 DC_A = gain_search.DC_A
 STOP_S = 0.150
 SETTLE_S = 0.070
 FULL_SCALE_V = 0.5
+# 20 us steps at most at 1 kHz: the trapezoidal integration of the rectified tone reads about
+# (pi f h)^2/3 low, 0.13% at 20 us and 0.8% at 50 us (tt, 150 ms runs), so the step scales with 1/f
+MAX_STEP_S = 20e-6 * gain_search.TONE_HZ / REF_HZ
 
 
 def transient_deck(sign, code, tone_a, dc_a, name):
@@ -22,7 +27,7 @@ def transient_deck(sign, code, tone_a, dc_a, name):
     # Truncation-error factor 14 instead of 7: at each reference edge the step control rejected about
     # four steps that the error estimate overstates, 1202 in a run; with 14 one is rejected, and the
     # 150 ms run at tt reads 98.7759 mV against 98.7760 mV with the same TIA residual and supply
-    # current. Away from the edges the 20 us limit sets the step. The comparator is idle here; the
+    # current. Away from the edges the step limit sets the step. The comparator is idle here; the
     # offset trim, where it decides, keeps 7.
     deck += ".option trtol=14\n"
     deck += "vdd vdd 0 {vdd}\n"
@@ -37,9 +42,7 @@ def transient_deck(sign, code, tone_a, dc_a, name):
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         "save v(out_p) v(out_n) v(xreceiver.tia_p) v(xreceiver.tia_n) i(vdd) i(vpd)",
-        # 20 us steps at most: the trapezoidal integration of the rectified tone reads 0.13% low at
-        # 20 us and 0.8% low at 50 us (tt, 150 ms runs)
-        f"tran 20u {STOP_S} 0 20u",
+        f"tran {MAX_STEP_S:.6g} {STOP_S} 0 {MAX_STEP_S:.6g}",
         "let out_p = v(out_p)", "let out_n = v(out_n)",
         "let tia_p = v(xreceiver.tia_p)", "let tia_n = v(xreceiver.tia_n)",
         "let idd = -i(vdd)", "let ipd = i(vpd)",
@@ -50,6 +53,8 @@ def transient_deck(sign, code, tone_a, dc_a, name):
 
 def main():
     sign = decks.Sign.from_environment()
+
+    print(f"tone_hz = {REF_HZ:g}")
 
     # gain trim at 27 C and 1.8 V for this process
     trim = gain_search.find(sign)

@@ -155,3 +155,29 @@ def demodulated_output(path, ref_hz, settle_s, positive="out_p", negative="out_n
     """Mean of positive - negative over whole reference periods, from a wrdata file, in volts."""
     data = read_wrdata(path, ["time", positive, negative])
     return period_mean(data["time"], data[positive] - data[negative], ref_hz, settle_s)
+
+
+
+def period_means(time, values, ref_hz):
+    """Means over each whole reference period from the start of the waveform, and the periods' edges."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise WaveformError("time and values must be equal arrays of two or more points")
+    start, end = _window(time, ref_hz, time[0])
+    edges = start + np.arange(round((end - start) * ref_hz) + 1) / ref_hz
+    means = np.array([_integral(time, values, edges[k], edges[k + 1]) * ref_hz for k in range(edges.size - 1)])
+    return means, edges
+
+
+def entry_time(means, edges, target, band):
+    """Time from which every period mean stays within target +- band: the end of the last period outside.
+
+    None when the last period is outside, so the waveform never settled within the run.
+    """
+    outside = np.flatnonzero(np.abs(np.asarray(means) - target) > band)
+    if outside.size == 0:
+        return float(edges[0])
+    if outside[-1] == len(means) - 1:
+        return None
+    return float(edges[outside[-1] + 1])

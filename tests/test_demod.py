@@ -215,3 +215,20 @@ def test_settled_mean_fails_on_a_short_waveform():
     time = np.linspace(0.0, 0.1, 10001)
     with pytest.raises(demod.WaveformError, match="does not cover"):
         demod.settled_mean(time, np.zeros(time.size), REF_HZ, 0.06, 0.15)
+
+
+def test_period_means_of_a_settling_tone():
+    time = np.linspace(0.0, 0.0105, 21001)
+    values = np.sin(2 * math.pi * REF_HZ * time) + 1.0 - np.exp(-time / 2e-3)
+    means, edges = demod.period_means(time, values, REF_HZ)
+    assert edges == pytest.approx(np.arange(11) * 1e-3)
+    expected = [1.0 - 2.0 * (math.exp(-k / 2) - math.exp(-(k + 1) / 2)) for k in range(10)]
+    assert means == pytest.approx(expected, abs=1e-5)
+
+
+def test_entry_time_is_the_end_of_the_last_period_outside():
+    edges = np.arange(7) * 1e-3
+    means = np.array([0.0, 0.5, 0.995, 1.02, 0.996, 1.0])
+    assert demod.entry_time(means, edges, 1.0, 0.01) == pytest.approx(4e-3)
+    assert demod.entry_time(np.ones(6), edges, 1.0, 0.01) == 0.0
+    assert demod.entry_time(means[:4], edges[:5], 1.0, 0.01) is None
