@@ -288,6 +288,22 @@ Receiver transients without their DC
    present the TIA output holds 1.10 mV at the start and settles to 1.31 mV with a 62 ms time
    constant (``signoff sim signoff/lockin.toml receiver --corner tt``, commit 173a312).
 
+Trim operating point on a second solution
+   With the extracted core, seed 3 at tt failed gmin and source stepping in the trim's static
+   operating point, and ngspice's transient operating point landed on a solution with the TIA
+   saturated (in_p at 1.47 V). A DC sweep of the photodiode current jumps between that solution and
+   the working one from 9.2 uA on, while a power-up from a supply ramp reaches the working state
+   (in_p at 0.907 V after 600 ms). Where the static operating point fails, the trim now takes its
+   node voltages from an 800 ms power-up with the logic outputs and the reference held low, and
+   its own operating point then converges from them at once. The held-code and untrimmed decks of
+   make mismatch have no such fallback yet, so seeds 3, 18, 23 and 31 stay failed there.
+
+Held-code offset read during ringing
+   From its operating point the held-code deck's output starts about 100 mV off and rings for
+   about 90 ms, so a 30 ms settle read 0.59 mV against the trim's 0.115 mV at seed 2. The held runs
+   settle for 100 ms. The trim bench's own untrimmed window (40 to 60 ms) sits in that ringing; it
+   is a reported figure only.
+
 SPICE comments
 --------------
 

@@ -25,45 +25,63 @@ modulation off.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, kit models, junction areas and
-estimated wire loads). None comes from an extracted layout yet, because the core is not drawn.
+The TIA and servo core is drawn (`make layout`, 381.9 x 461.2 um, 176,140 um2) and passes DRC, LVS
+and its phase-margin row in `signoff/core.toml`. Every bench that holds the core simulates its
+extraction (capacitance only); the mixer, filter, bias and comparator are still schematics.
 
-The figures were made by the sign-off run (`make test`) of commit 4f26c46 in a clean clone on
-2026-12-23. The gain code is found at 27 C and 1.8 V for each process and then held.
+![Core layout](doc/core_layout.png)
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Demodulated output, 1 uA tone on 10 uA DC | 95 to 105 mV at tt, 90 to 110 mV | 98.78 mV | 97.82 mV | 101.99 mV |
-| Conversion gain | 95 to 105 kOhm | 98.80 kOhm | 97.84 kOhm | 102.04 kOhm |
-| Gain code chosen | | 13 | 4 | 26 |
-| Output shift from 10 uA DC | 0.5 %FS | 0 %FS | 0 %FS | 0 %FS |
-| DC left at the TIA output, 10 uA DC | 30 mV | 0.035 mV | 0.042 mV | 0.015 mV |
-| Supply current | 220 uA at tt | 167.8 uA | | |
-| Offset after trim | 2 mV | 0.017 mV | 0.006 mV | 0.055 mV |
-| Offset after trim, 8 seeds at tt | 2 mV | worst 0.93 mV | | |
-| Untrimmed offset, 8 seeds at tt | reported | -10.1 to +8.2 mV | | |
-| Trim codes left to the range end, 8 seeds | 1 LSB | least 11 | | |
-| Input noise at 1 kHz (.noise estimate) | 3 pA/rtHz | 1.92 | 1.62 | 2.36 |
-| TIA phase margin, DM / CM | 55 / 45 deg | 74.4 / 79.7 | 83.4 / 86.1 | 66.3 / 72.2 |
-| Servo loop corner | 7 Hz | 2.58 Hz | 1.58 Hz | 4.11 Hz |
-| Servo phase margin | 45 deg | 90.1 | 90.1 | 90.1 |
-| Filter CM phase margin (mid / out node) | 45 deg | 61.8 / 85.5 | 67.7 / 86.4 | 58.9 / 85.2 |
-| Bias start-up after a 10 us ramp | 50 us | 10.0 us | 10.4 us | 10.0 us |
+Figures tagged extracted come from the clean-clone sign-off run (`make test`) of commit 7501a72 (2026-12-23).
+Figures tagged schematic come from `signoff sim signoff/lockin.toml BENCH --schematic` at commit
+f17531f, with the core schematic and no wire loads. The gain code is found at 27 C and 1.8 V for
+each process and then held.
 
-The output shift from DC reads 0, and the DC left at the TIA output is measured without the
-10 uA that it should hold: the photodiode source of the whole-receiver transients carries its
-10 uA only in the operating point, because a transient takes a source's function and ignores its
-DC value. Both figures stay open in `signoff/pending` (receiver-dc-stimulus) until the bench puts
-the DC into the transient and checks it.
+| Figure | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Demodulated output, 1 uA tone on 10 uA DC | 95 to 105 mV at tt, 90 to 110 mV | extracted core | 98.79 mV | 97.87 mV | 101.99 mV |
+| Conversion gain | 95 to 105 kOhm | extracted core | 98.81 kOhm | 97.89 kOhm | 102.05 kOhm |
+| Gain code chosen | | extracted core | 13 | 4 | 26 |
+| Output shift from 10 uA DC | 0.5 %FS | extracted core | 0.0003 %FS | 0.0005 %FS | 0.00005 %FS |
+| DC left at the TIA output, 10 uA DC | 30 mV | extracted core | 1.29 mV | 2.21 mV | 0.79 mV |
+| Supply current | 220 uA at tt | extracted core | 174.3 uA | | |
+| Offset after trim | 2 mV | extracted core | 0.017 mV | 0.005 mV | 0.055 mV |
+| Offset after trim, 8 seeds at tt | 2 mV | extracted core | worst 1.27 mV | | |
+| Untrimmed offset, 8 seeds at tt | reported | extracted core | -9.8 to +1.4 mV | | |
+| Trim codes left to the range end, 8 seeds | 1 LSB | extracted core | least 12 | | |
+| Input noise at 1 kHz (.noise estimate) | 3 pA/rtHz | extracted core | 2.19 | 2.29 | 2.54 |
+| TIA phase margin, DM / CM | 55 / 45 deg | extracted core | 74.6 / 80.1 | 78.7 / 84.3 | 71.0 / 75.8 |
+| Servo loop corner, worse of 0 and 10 uA | 7 Hz | extracted core | 2.62 Hz | 1.53 Hz | 4.31 Hz |
+| Servo phase margin | 45 deg | extracted core | 90.1 | 90.1 | 90.0 |
+| Filter CM phase margin (mid / out node) | 45 deg | schematic | 61.6 / 85.5 | 68.0 / 86.4 | 56.5 / 84.9 |
+| Bias start-up after a 10 us ramp | 50 us | schematic | 14.5 us | 17.4 us | 12.1 us |
+| Demodulated output, schematic core | | schematic | 98.77 mV | 97.82 mV | 101.98 mV |
+| Conversion gain, schematic core | 95 to 105 kOhm | schematic | 98.79 kOhm | 97.84 kOhm | 102.03 kOhm |
+| DC left at the TIA output, schematic core | 30 mV | schematic | 1.31 mV | 2.25 mV | 0.79 mV |
+| Input noise at 1 kHz, schematic core | 3 pA/rtHz | schematic | 2.20 | 2.28 | 2.57 |
+| TIA phase margin DM / CM, schematic core | 55 / 45 deg | schematic | 75.3 / 81.2 | 79.4 / 85.3 | 71.6 / 76.8 |
 
-The offset-trim logic passes its own testbench (74 checks, no failure, no unknown output after
-reset). The error-and-noise model, the logic's OpenROAD flow and the drawn core are not built yet,
-so the model agreement, the linearity stretch row and the logic's slack and routing rows are open.
+The DC left at the TIA output is the larger of its mean over 70 to 150 ms and the value that its
+exponential settling reaches, fitted from three windows of that span. The servo pulls it in with a
+time constant of 63 ms at tt, 129 ms at ss_cold and 32 ms at ff_hot (receiver's servo_tau_ms), so
+at ss_cold the run ends before it has settled.
 
-In that run, with eight simulations sharing the machine, each whole-receiver transient of 150 ms
-took 69.7 to 81.9 CPU seconds, under the 2 minutes that the plan allows, and an offset trim (about
-500 ms simulated) 314 to 375 CPU seconds. The whole CI run took 12.7 minutes and 77 CPU minutes on
-8 cores.
+Runs outside CI, each with its table in doc/: `make crossings` (doc/crossings.rst), `make powerup`
+(doc/powerup.rst) and `make mismatch` (doc/mismatch.rst). The receiver powers up at every CI corner
+with 0 and 10 uA of DC, and its output is within 1% after 28 to 92 ms. At the crossings the input
+noise misses its limit at 85 C and 1.62 V (16.3 pA/rtHz at ff, 4.69 at ss with low passives), and
+at ss, -20 C and 1.98 V no operating point is found. The untrimmed offset over 28 of 32 seeds lies
+between -12.3 and +8.9 mV, inside the trim range of plus or minus 31 mV, and the held code meets
+2 mV at 100 Hz and 2 kHz at 7 of 8 seeds (worst 1.28 mV). These are open in `signoff/pending`.
+
+The offset-trim logic passes its own testbench. The error-and-noise model, the logic's OpenROAD
+flow and the datasheet are not built yet, so the model agreement, the linearity stretch row and the
+logic's slack and routing rows are open.
+
+In that run each whole-receiver transient of 150 ms took 111 to 136 CPU seconds, above the 2
+minutes aimed at. About 64% of a transient is device evaluation and 17% LU factorisation, over
+13,400 time points; the extracted core has 188 transistors where the schematic has 100, and 4049
+equations against 3454. The eleven offset trims took 447 to 555 CPU seconds each, and the whole
+run 19.8 minutes and 120 CPU minutes on 8 cores.
 
 The whole list of rows, with what is still open, is printed by `make test` at its end, and the
 open items are in `signoff/pending`.
@@ -77,8 +95,8 @@ means that everything that failed is listed in `signoff/pending`, so the design 
 
 ## Quick start
 
-On a fresh machine with ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and Python 3
-with NumPy and pytest:
+On a fresh machine with ngspice, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT` and Python 3 with NumPy, pytest and the klayout module:
 
 ```
 make typ     # the whole receiver at typical: 1 kHz, 1 uA tone on 10 uA DC, 20 pF photodiode
@@ -128,4 +146,6 @@ each bit. A rising edge of trim_start during a trim restarts it from code 16.
 | lockin/ | demodulation extractor, gain-trim arithmetic and its simulation decks, deck helpers |
 | signoff/ | the locked limits, lockin.toml and pending |
 | tests/ | pytest; faults/ holds the planted-bug patches |
-| doc/ | design review, design failures |
+| layout/ | the core's layout script and its device functions |
+| corners/ | the crossing corners, a configuration that CI never runs |
+| doc/ | design review, design failures, the crossings, power-up and mismatch tables, the layout picture |
