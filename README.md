@@ -52,8 +52,8 @@ each process and then held.
 | TIA phase margin, DM / CM | 55 / 45 deg | extracted core | 74.6 / 80.1 | 78.7 / 84.3 | 71.0 / 75.8 |
 | Servo loop corner, worse of 0 and 10 uA | 7 Hz | extracted core | 2.62 Hz | 1.53 Hz | 4.31 Hz |
 | Servo phase margin | 45 deg | extracted core | 90.1 | 90.1 | 90.0 |
-| Filter CM phase margin (mid / out node) | 45 deg | schematic | 61.6 / 85.5 | 68.0 / 86.4 | 56.5 / 84.9 |
-| Bias start-up after a 10 us ramp | 50 us | schematic | 14.5 us | 17.4 us | 12.1 us |
+| Filter CM phase margin (mid / out node) | 45 deg | schematic block, CI run | 61.6 / 85.5 | 68.0 / 86.4 | 56.5 / 84.9 |
+| Bias start-up after a 10 us ramp | 50 us | schematic block, CI run | 14.5 us | 17.4 us | 12.1 us |
 | Demodulated output, schematic core | | schematic | 98.77 mV | 97.82 mV | 101.98 mV |
 | Conversion gain, schematic core | 95 to 105 kOhm | schematic | 98.79 kOhm | 97.84 kOhm | 102.03 kOhm |
 | DC left at the TIA output, schematic core | 30 mV | schematic | 1.31 mV | 2.25 mV | 0.79 mV |
