@@ -4,7 +4,7 @@ CONFIG := signoff/lockin.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners trim review test pytest signoff layout crossings powerup mismatch
+.PHONY: typ corners trim flow review test pytest signoff layout crossings powerup mismatch model datasheet
 
 # whole receiver at typical: 1 kHz, 1 uA tone on 10 uA DC, 20 pF photodiode
 typ: layout
@@ -30,6 +30,10 @@ layout:
 # offset-trim logic in Icarus
 trim:
 	$(SIGNOFF) sim $(CONFIG) trim_rtl
+
+# offset-trim logic through the stock OpenROAD flow into build/flow, then slack at the slow and fast corners
+flow:
+	sh flow/run.sh build/flow
 
 # Runs that CI does not reach, each writing its table in doc/. A case that fails stays in the table
 # as failed, and the generator exits non-zero after writing a table with any miss or failure.
@@ -59,6 +63,11 @@ mismatch:
 	$(call sim,mismatch/held,$(CONFIG) offset_held --corner tt --samples 8 -j 2)
 	$(PYTHON) doc/tables.py mismatch
 
+# error-and-noise model at the CI corners, with the transistor runs that its records are checked
+# against (5 uA, 100 Hz and the other end of the temperature range); make datasheet reads it
+model: layout
+	$(call sim,model/run,$(CONFIG) model --corner $(CI_CORNERS) --at records=1 -j 3)
+
 test: pytest signoff
 
 pytest:
@@ -68,5 +77,10 @@ pytest:
 signoff: layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
+	  mkdir -p build && git describe --always --dirty > build/signoff-$$(basename $$config .toml).commit; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# doc/datasheet.rst and its plots from the last make signoff and make model runs; needs matplotlib
+datasheet:
+	$(PYTHON) doc/datasheet.py

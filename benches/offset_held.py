@@ -20,17 +20,41 @@ WINDOW_S = 0.020
 WINDOW_PERIODS = 4
 
 
-def held_deck(sign, gain_code, code, ref_hz, name):
+def held_part(sign, gain_code, code, ref_hz, title):
     """The trim bench's receiver with the offset code and the half step held by static sources.
 
     The receiver, its instance name and the header come first and in the same order as in the trim
     deck, so ngspice draws the same mismatch for it from the sample's seed.
     """
-    deck = offset_trim.receiver_only(sign, f"* held offset code {code} at {ref_hz:g} Hz", gain_code, ref_hz)
+    deck = offset_trim.receiver_only(sign, title, gain_code, ref_hz)
     deck += decks.code_sources("dac", code, [f"dac{bit}" for bit in range(5)])
     deck += decks.logic_source("half", "dac_half", 0)
     deck += decks.TRANSIENT_OPTIONS
-    deck += ".nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xreceiver.xlpf.mid_p)={vdd/2} v(xreceiver.xlpf.mid_n)={vdd/2}\n"
+    return deck
+
+
+def powerup_deck(sign, gain_code, code, ref_hz):
+    """The held receiver from a supply ramp with the reference low, as the trim bench starts one."""
+    deck = held_part(sign, gain_code, code, ref_hz, f"* held offset code {code}: power-up")
+    swaps = (("vdd vdd 0 {vdd}\n", "vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n"),
+             (decks.reference_clock(ref_hz), "vref ref_drive 0 0\nrref ref_drive ref 1k\n"))
+    for old, new in swaps:
+        if old not in deck:
+            raise decks.BenchError(f"power-up deck: no line '{old.strip()}' to replace")
+        deck = deck.replace(old, new)
+    powerup_s = offset_trim.POWERUP_S
+    deck += "\n".join([".control", "set filetype=ascii",
+                       f"tran 1m {powerup_s} {powerup_s - 1.5e-3:.4f} 1m uic", "write held_powerup.raw",
+                       ".endc", ".end", ""])
+    return deck
+
+
+def held_deck(sign, gain_code, code, ref_hz, name, hints=None):
+    deck = held_part(sign, gain_code, code, ref_hz, f"* held offset code {code} at {ref_hz:g} Hz")
+    if hints is None:
+        deck += ".nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xreceiver.xlpf.mid_p)={vdd/2} v(xreceiver.xlpf.mid_n)={vdd/2}\n"
+    else:
+        deck += hints
 
     # the trim deck's 50 us step, shortened with the reference period above 1 kHz
     step = min(50e-6, 50e-6 * gain_search.TONE_HZ / ref_hz)
@@ -47,9 +71,22 @@ def held_deck(sign, gain_code, code, ref_hz, name):
 
 
 def held_offset(sign, gain_code, code, ref_hz):
-    """Mean of out_p - out_n in volts over whole reference periods after settling, and the CPU seconds."""
+    """Mean of out_p - out_n in volts over whole reference periods after settling, and the CPU seconds.
+
+    Where ngspice finds no operating point (seed 3 at tt), the run starts from the state that a
+    power-up with the same code reaches, as the trim bench does.
+    """
     name = f"held_{ref_hz:g}hz"
-    _, cpu = decks.run(held_deck(sign, gain_code, code, ref_hz, name), sign.folder, name)
+    try:
+        _, cpu = decks.run(held_deck(sign, gain_code, code, ref_hz, name), sign.folder, name)
+    except decks.BenchError as error:
+        if "Transient op" not in str(error):
+            raise
+        print(f"{name}_from_powerup = 1")
+        _, cpu_powerup = decks.run(powerup_deck(sign, gain_code, code, ref_hz), sign.folder, "held_powerup")
+        hints = offset_trim.nodesets(offset_trim.final_state(sign.folder / "held_powerup.raw"))
+        _, cpu = decks.run(held_deck(sign, gain_code, code, ref_hz, name, hints), sign.folder, name)
+        cpu += cpu_powerup
     return demod.demodulated_output(sign.folder / f"{name}.txt", ref_hz, SETTLE_S), cpu
 
 

@@ -21,36 +21,6 @@ FULL_SCALE_V = 0.5
 MAX_STEP_S = 20e-6 * gain_search.TONE_HZ / REF_HZ
 
 
-def transient_deck(sign, code, tone_a, dc_a, name):
-    deck = decks.preamble(sign, f"* receiver transient, {name}")
-    deck += decks.TRANSIENT_OPTIONS
-    # Truncation-error factor 14 instead of 7: at each reference edge the step control rejected about
-    # four steps that the error estimate overstates, 1202 in a run; with 14 one is rejected, and the
-    # 150 ms run at tt reads 98.7759 mV against 98.7760 mV with the same TIA residual and supply
-    # current. Away from the edges the step limit sets the step. The comparator is idle here; the
-    # offset trim, where it decides, keeps 7.
-    deck += ".option trtol=14\n"
-    deck += "vdd vdd 0 {vdd}\n"
-    deck += decks.PHOTODIODE.format(idc=dc_a, stimulus=f"sin({dc_a} {tone_a} {REF_HZ})")
-    deck += decks.reference_clock(REF_HZ)
-    deck += decks.code_sources("gt", code, [f"gain_trim{bit}" for bit in range(5)])
-    deck += decks.code_sources("dac", 16, [f"dac{bit}" for bit in range(5)])
-    deck += decks.logic_source("half", "dac_half", 0)
-    deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
-             " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
-    deck += "\n".join([
-        ".control",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        "save v(out_p) v(out_n) v(xreceiver.tia_p) v(xreceiver.tia_n) i(vdd) i(vpd)",
-        f"tran {MAX_STEP_S:.6g} {STOP_S} 0 {MAX_STEP_S:.6g}",
-        "let out_p = v(out_p)", "let out_n = v(out_n)",
-        "let tia_p = v(xreceiver.tia_p)", "let tia_n = v(xreceiver.tia_n)",
-        "let idd = -i(vdd)", "let ipd = i(vpd)",
-        f"wrdata {name}.txt out_p out_n tia_p tia_n idd ipd",
-        ".endc", ".end", ""])
-    return deck
-
-
 def main():
     sign = decks.Sign.from_environment()
 
@@ -67,8 +37,10 @@ def main():
 
     # three transients at the corner
     runs = {"in_phase": (DC_A, TONE_A), "inverted": (DC_A, -TONE_A), "no_dc": (0.0, TONE_A)}
-    jobs = {name: decks.start(transient_deck(sign, code, tone_a, dc_a, name), sign.folder, name)
-            for name, (dc_a, tone_a) in runs.items()}
+    jobs = {}
+    for name, (dc_a, tone_a) in runs.items():
+        deck = decks.receiver_transient(sign, code, tone_a, dc_a, name, REF_HZ, MAX_STEP_S, STOP_S)
+        jobs[name] = decks.start(deck, sign.folder, name)
     vout = {}
     for name, job in jobs.items():
         _, cpu = decks.finish(job)

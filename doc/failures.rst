@@ -173,6 +173,23 @@ Small unit's output common mode 17 mV high
    0.23, and a wider diode at the sinks' length copied less still (narrow-width effect). A W 1 L 20
    diode copies 0.228 and leaves the out node 2 mV from vcm.
 
+Common mode lost at full scale
+   At full scale each filter node swings about 0.25 V from vcm, but each unit's CMFB pairs, in weak
+   inversion on 100 nA tails, were linear over a few tens of millivolts. With one output high and
+   the other low both pairs saturated and the CM loop gain collapsed. The output CM rose with the
+   signal (158.3 mV at 0.5 V out at ss_cold) and the model's linearity read 11.66%. Each pair now
+   has split tails of about 57 nA (W 4.2, L 60) with 8.2 MOhm of res_high_po between its sources,
+   and W 20 L 0.5 inputs that leave the tails headroom at 1.62 V. With its nodes held 0.35 V either
+   side of vcm a unit keeps 83% of its CM transconductance at ss_cold and at least 95% at tt and
+   ff_hot (under 2% before, build/cmfb_scratch/cmtest.py). At full scale the CM now reads 7.5, 0.4
+   and -2.7 mV at ss_cold, tt and ff_hot (158.3, -4.9 and -47.8 mV before) and linearity 0.15, 0.11
+   and 0.11% (11.66, 0.15 and 0.29%). The CM phase margin is 83 to 89 degrees (57 to 86 before) and
+   the filter draws at most 0.1 uA more. The runs are ``signoff sim`` of model (``--at records=1``)
+   and lpf_loop, into build/cmfb_base_model_CORNER and build/cmfb_base_loop before and
+   build/cmfb_model_ss, _tt, _ff and build/cmfb_loop after, uncommitted on top of 93bee66. The
+   before runs at ss_cold and tt still had the core drawn before the servo sources were widened,
+   which leaves the filter's own figures as they were.
+
 Core layout
 -----------
 
@@ -296,7 +313,7 @@ Trim operating point on a second solution
    (in_p at 0.907 V after 600 ms). Where the static operating point fails, the trim now takes its
    node voltages from an 800 ms power-up with the logic outputs and the reference held low, and
    its own operating point then converges from them at once. The held-code and untrimmed decks of
-   make mismatch have no such fallback yet, so seeds 3, 18, 23 and 31 stay failed there.
+   make mismatch now fall back the same way, from a power-up with their own static code.
 
 Held-code offset read during ringing
    From its operating point the held-code deck's output starts about 100 mV off and rings for
@@ -304,9 +321,66 @@ Held-code offset read during ringing
    settle for 100 ms. The trim bench's own untrimmed window (40 to 60 ms) sits in that ringing; it
    is a reported figure only.
 
+Model
+-----
+
+TIA sweep on a second DC state
+   The model's DC sweep of the TIA alone, without the servo, found a solution with the inputs and
+   outputs near 0 V and the input pair off (ff_hot, from -1.25 to +1.25 uA) and one with the inputs
+   at 0.08 V (ss_cold). In the core the servo's current sources on the inputs keep the TIA out of
+   it, and the core's power-up bench settles at every corner. The sweep now starts from the core's
+   own operating point, with a nodeset on every TIA node, and runs out from zero in both
+   directions.
+
+No operating point for the whole receiver at ss, 85 C and 1.62 V
+   The model's record run at the other end of the temperature range (make model at ss_cold, run at
+   85 C with the corner's process, supply, resistors and capacitors) found no operating point, and
+   ngspice fell back on a transient one. The same receiver converges at ss_cold and at the crossing
+   ss_rclow_hot (resistors low). The run is kept in the records as failed; it is not fixed.
+
 SPICE comments
 --------------
 
 Inline comments read as nodes
    Inline comments written with ``*`` on device lines were read as instance tokens. Inline comments
    use ``$``.
+
+Crossings
+---------
+
+Steering pair in triode at 1.62 V and 85 C
+   make crossings read 16.3 pA/rtHz at ff_hot_lv and 4.69 at ss_rclow_hot on the extracted core. At
+   85 C the servo's PTAT currents and the offset of its tail loop put the source of the steering
+   pair at 0.72 V, while the TIA inputs sat at 0.79 V, just under vcm. xmst_p, which carries 36 uA
+   with the 10 uA of DC, had 69 mV of VDS against a VDSAT of 121 mV at ff_hot_lv (115 against 113 at
+   ss_rclow_hot). Its drain conductance then loads in_p alone and turns common-mode noise into a
+   difference: the TIA's CMFB tail xmc5 and input tail xm5 gave half of the output noise (operating
+   point and noise of the schematic noise deck, build/xdbg). A vcm raised by 0.12 V in that deck
+   brought the noise back to 2.58 pA/rtHz, with the servo sources at the edge of saturation and no
+   harm from them. The sources now carry 9/8 of the pair tail (W 36 with 13.3 kOhm, from W 32 with
+   15 kOhm), and the 5 uA left over flows out through the feedback resistors and lifts the TIA
+   inputs by about 0.1 V. The extracted core reads 2.58 and 2.38 pA/rtHz at ff_hot_lv and
+   ss_rclow_hot, and 2.21, 2.30 and 2.56 at tt, ss_cold and ff_hot against 2.19, 2.29 and 2.54. The
+   TIA margin lost 1.4 degrees at each CI corner (``signoff sim`` of the block benches into
+   build/xblocks and build/xci_new, against build/xci_old from 93bee66). At ss, 85 C and 1.62 V with
+   high resistors, a corner of neither set, it reads 2.06 pA/rtHz against 3.85
+   (build/xss_hot_rhigh and build/xss_hot_rhigh_old).
+
+No operating point at ss_cold_hv
+   At ss, -20 C and 1.98 V the noise, tia_loop, servo_loop and receiver decks failed dynamic gmin
+   stepping (stalled at 6.1e-10 S), true gmin stepping (3.1e-10 S) and source stepping (57% of the
+   supplies). The transient operating point that ngspice falls back on takes the fixture's supply at
+   its time-zero value, 0 V, so the block decks read an unpowered core (noise 365 pA/rtHz). The
+   circuit has its working state there: the core and bias alone converge, and a 300 ms power-up of
+   them settles towards the same state. Under a gmin of a few 1e-10 S the servo's integrator
+   branches, about 50 pA at ss and -20 C, lose control and the 10 uA runs through the feedback
+   resistors. The TIA outputs then sit 0.43 to 0.47 V apart and drive the filter so far that both of
+   its weak-inversion CMFB pairs saturate. The filter's output common mode then jumps from 0.72 to
+   1.16 V between a gmin of 3.2e-10 and 2.9e-10 S. We tried three changes on the schematic noise
+   deck. The source lift above leaves the deck without an operating point (325 pA/rtHz extracted).
+   Longer CMFB pairs in the filter (W 0.5 L 8, W 1 L 20) converge, but put the filter's output
+   common mode 0.72 V above vcm at ss_cold. A W 1 L 8 pair keeps it within 62 mV and still fails.
+   Four times the CM pull-up of the servo integrator (xmnc2 W 6) fails too. The degenerated filter
+   CMFB (Common mode lost at full scale) removes the jump: with it all three block decks converge at
+   ss_cold_hv, at 2.23 pA/rtHz, 78.2 degrees and 1.63 Hz on the extracted core (build/xhv_now), and
+   at 2.21 pA/rtHz with the core of 93bee66 (build/xhv_oldcore_newlpf).

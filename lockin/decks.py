@@ -171,3 +171,37 @@ def values(text, prefix):
             except ValueError:
                 raise BenchError(f"unreadable value in '{line.strip()}'") from None
     return found
+
+
+def receiver_transient(sign, code, tone_a, dc_a, name, ref_hz, max_step_s, stop_s):
+    """The whole receiver with a tone on DC, reference in phase, DAC at its centre code.
+
+    Writes name.txt with out_p, out_n, tia_p, tia_n, the supply current and the photocurrent.
+    """
+    deck = preamble(sign, f"* receiver transient, {name}")
+    deck += TRANSIENT_OPTIONS
+    # Truncation-error factor 14 instead of 7: at each reference edge the step control rejected about
+    # four steps that the error estimate overstates, 1202 in a run; with 14 one is rejected, and the
+    # 150 ms run at tt reads 98.7759 mV against 98.7760 mV with the same TIA residual and supply
+    # current. Away from the edges the step limit sets the step. The comparator is idle here; the
+    # offset trim, where it decides, keeps 7.
+    deck += ".option trtol=14\n"
+    deck += "vdd vdd 0 {vdd}\n"
+    deck += PHOTODIODE.format(idc=dc_a, stimulus=f"sin({dc_a} {tone_a} {ref_hz})")
+    deck += reference_clock(ref_hz)
+    deck += code_sources("gt", code, [f"gain_trim{bit}" for bit in range(5)])
+    deck += code_sources("dac", 16, [f"dac{bit}" for bit in range(5)])
+    deck += logic_source("half", "dac_half", 0)
+    deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
+             " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+    deck += "\n".join([
+        ".control",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        "save v(out_p) v(out_n) v(xreceiver.tia_p) v(xreceiver.tia_n) i(vdd) i(vpd)",
+        f"tran {max_step_s:.6g} {stop_s} 0 {max_step_s:.6g}",
+        "let out_p = v(out_p)", "let out_n = v(out_n)",
+        "let tia_p = v(xreceiver.tia_p)", "let tia_n = v(xreceiver.tia_n)",
+        "let idd = -i(vdd)", "let ipd = i(vpd)",
+        f"wrdata {name}.txt out_p out_n tia_p tia_n idd ipd",
+        ".endc", ".end", ""])
+    return deck

@@ -1,0 +1,28 @@
+# Made-up receiver configuration for the datasheet tests
+include = "signoff/lockin.limits.toml"
+
+[library]
+cells = ["core", "mixer", "bias"]
+schematic = "spice/{cell}.spice"
+
+[[cell]]
+name = "core"
+layout = "build/layout/core.gds"
+
+[[bench]]
+name = "receiver"
+command = "python3 benches/receiver.py"
+cell = ["core", "mixer", "bias"]
+
+[[bench]]
+name = "tia_loop"
+deck = "benches/tia_loop.sp"
+
+[[bench]]
+name = "bias_startup"
+deck = "benches/bias_startup.sp"
+
+[[bench]]
+name = "trim_rtl"
+command = "sh benches/trim_rtl.sh"
+no_corners = "digital"

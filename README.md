@@ -95,16 +95,36 @@ means that everything that failed is listed in `signoff/pending`, so the design 
 
 ## Quick start
 
-On a fresh machine with ngspice, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under
-`$PDK_ROOT` and Python 3 with NumPy, pytest and the klayout module:
+On a fresh machine with ngspice, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with its
+flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and Python 3 with NumPy, pytest
+and the klayout module:
 
 ```
 make typ     # the whole receiver at typical: 1 kHz, 1 uA tone on 10 uA DC, 20 pF photodiode
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make corners` repeats the receiver at every corner and runs the offset trim over the mismatch
-seeds, and `make trim` runs the offset-trim logic's own testbench in Icarus.
+## Make targets
+
+| Target | What it runs | Where the results go |
+|---|---|---|
+| `make typ` | the receiver bench at tt | build/signoff/lockin.sim.receiver |
+| `make corners` | the receiver at every corner, then the offset trim over 8 mismatch seeds | build/signoff/lockin.sim.* |
+| `make layout` | draws the core (`layout/core.py`) | build/layout/core.gds |
+| `make trim` | the offset-trim logic's testbench and reset test in Icarus | build/signoff/lockin.sim.trim_rtl |
+| `make flow` | the offset-trim logic through the stock OpenROAD flow on sky130hd, then slack at the slow and fast corners with a 5% derate | build/flow |
+| `make model` | the error-and-noise model at tt, ss_cold and ff_hot, with its records and the transistor runs they are checked against | build/model/run |
+| `make review` | servo range at 12 uA, core power-up, filter gain and the core noise by contributor | build/signoff/lockin.sim.* |
+| `make crossings` | receiver and block benches at the crossings of the supply and temperature ranges | build/crossings, doc/crossings.rst |
+| `make powerup` | the receiver from a supply ramp with 0 and 10 uA of DC | build/powerup, doc/powerup.rst |
+| `make mismatch` | untrimmed offset over 32 seeds, trim and held code at 100 Hz to 2 kHz over 8 seeds | build/mismatch, doc/mismatch.rst |
+| `make test` | pytest, then `signoff run` on each configuration in signoff/ | build/signoff/lockin, build/signoff/core |
+| `make datasheet` | doc/datasheet.rst and its plots from the last `make test` (or `make signoff`) and `make model` | doc/ |
+
+`make datasheet` needs matplotlib (`pip install matplotlib`). The `flow` target writes the flow's
+logs and reports under build/flow, and the timing at each corner in build/flow/timing_slow.log and
+timing_fast.log. Each of crossings, powerup and mismatch takes hours of CPU time and is not part of
+CI.
 
 ## Receiver ports
 

@@ -1,0 +1,10 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Demodulated output | at least 90, at most 110 | 92 | mV | ss_cold | 92 | 107 | met on the schematic |
+| Supply current, typical | at most 220 | 150 | uA | tt | 150 | 150 | met on the schematic |
+| Offset before trim, reported only | no limit | -4 | mV | tt sample 1 | -4 | 3 | measured on the schematic (stretch) |
+| TIA phase margin | at least 55 | 60 | deg | ff_hot | 60 | 80 | met on the schematic |
+| Bias start-up time | at most 50 | 30 | us | ss_cold | 10 | 30 | met on the schematic |
+| Model gain against the transistors | at most 2 |  | % |  |  |  | not measured |
+| Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations | at most 0 |  |  |  |  |  | not measured |
