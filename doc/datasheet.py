@@ -12,6 +12,10 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from tables import wrap  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 PINS = [
@@ -624,21 +628,6 @@ def document(root, build, out, model=True, plots=True):
                  "checks against the transistors are missing. This is not a datasheet to release.\n")
     text += "\n" + layout_section(out, configs)
     return text, records
-
-
-def wrap(text, width=100):
-    """Fill the prose paragraphs and list items; tables and directives stay as they are."""
-    blocks = []
-    for block in text.split("\n\n"):
-        lines = block.split("\n")
-        if all(line.startswith("- ") for line in lines if line):
-            block = "\n".join(textwrap.fill(line, width, subsequent_indent="  ") for line in lines)
-        elif len(lines) == 1 and lines[0].startswith(".. "):
-            block = textwrap.fill(lines[0], width, subsequent_indent="   ")
-        elif len(lines) == 1:
-            block = textwrap.fill(lines[0], width)
-        blocks.append(block)
-    return "\n\n".join(blocks)
 
 
 # Plots

@@ -173,22 +173,21 @@ Small unit's output common mode 17 mV high
    0.23, and a wider diode at the sinks' length copied less still (narrow-width effect). A W 1 L 20
    diode copies 0.228 and leaves the out node 2 mV from vcm.
 
-Common mode lost at full scale
+Common mode lost at full scale (open)
    At full scale each filter node swings about 0.25 V from vcm, but each unit's CMFB pairs, in weak
-   inversion on 100 nA tails, were linear over a few tens of millivolts. With one output high and
-   the other low both pairs saturated and the CM loop gain collapsed. The output CM rose with the
-   signal (158.3 mV at 0.5 V out at ss_cold) and the model's linearity read 11.66%. Each pair now
-   has split tails of about 57 nA (W 4.2, L 60) with 8.2 MOhm of res_high_po between its sources,
-   and W 20 L 0.5 inputs that leave the tails headroom at 1.62 V. With its nodes held 0.35 V either
-   side of vcm a unit keeps 83% of its CM transconductance at ss_cold and at least 95% at tt and
-   ff_hot (under 2% before, build/cmfb_scratch/cmtest.py). At full scale the CM now reads 7.5, 0.4
-   and -2.7 mV at ss_cold, tt and ff_hot (158.3, -4.9 and -47.8 mV before) and linearity 0.15, 0.11
-   and 0.11% (11.66, 0.15 and 0.29%). The CM phase margin is 83 to 89 degrees (57 to 86 before) and
-   the filter draws at most 0.1 uA more. The runs are ``signoff sim`` of model (``--at records=1``)
-   and lpf_loop, into build/cmfb_base_model_CORNER and build/cmfb_base_loop before and
-   build/cmfb_model_ss, _tt, _ff and build/cmfb_loop after, uncommitted on top of 93bee66. The
-   before runs at ss_cold and tt still had the core drawn before the servo sources were widened,
-   which leaves the filter's own figures as they were.
+   inversion on 100 nA tails, are linear over a few tens of millivolts. With one output high and
+   the other low both pairs saturate and the CM loop gain collapses. The output CM rises with the
+   signal (158.3 mV at 0.5 V out at ss_cold), the whole receiver at 5 uA reads 7% above five times
+   its 1 uA output at ss_cold, and the model's linearity reads 11.66% there. A degenerated CMFB was
+   tried: split tails of about 57 nA (W 4.2, L 60) with 8.2 MOhm of res_high_po between the sources
+   of each pair, and W 20 L 0.5 inputs. It held the CM within 7.5, 0.4 and -2.7 mV at full scale at
+   ss_cold, tt and ff_hot, brought the model's linearity to 0.15, 0.11 and 0.11%, raised the CM
+   phase margin to 83 to 89 degrees and let the ss_cold_hv decks converge (``signoff sim`` of model
+   and lpf_loop into build/cmfb_*). In the clean-clone sign-off of 675a0f6, though, the offset trim
+   at ff_hot then held code 17 with an untrimmed offset of -0.034 mV and left -2.881 mV, against the
+   2 mV of the offset row (0.055 mV before). The CM loop is about five times weaker with the
+   degeneration, so a DAC step moves the output CM further while the comparator decides, which is
+   the likely cause; it was not traced. The change was taken back, and the defect stays open.
 
 Core layout
 -----------
@@ -383,4 +382,5 @@ No operating point at ss_cold_hv
    Four times the CM pull-up of the servo integrator (xmnc2 W 6) fails too. The degenerated filter
    CMFB (Common mode lost at full scale) removes the jump: with it all three block decks converge at
    ss_cold_hv, at 2.23 pA/rtHz, 78.2 degrees and 1.63 Hz on the extracted core (build/xhv_now), and
-   at 2.21 pA/rtHz with the core of 93bee66 (build/xhv_oldcore_newlpf).
+   at 2.21 pA/rtHz with the core of 93bee66 (build/xhv_oldcore_newlpf). That CMFB was taken back
+   (it moved the trimmed offset at ff_hot), so ss_cold_hv has no operating point again.
