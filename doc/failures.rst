@@ -185,9 +185,10 @@ Common mode lost at full scale (open)
    phase margin to 83 to 89 degrees and let the ss_cold_hv decks converge (``signoff sim`` of model
    and lpf_loop into build/cmfb_*). In the clean-clone sign-off of 675a0f6, though, the offset trim
    at ff_hot then held code 17 with an untrimmed offset of -0.034 mV and left -2.881 mV, against the
-   2 mV of the offset row (0.055 mV before). The CM loop is about five times weaker with the
-   degeneration, so a DAC step moves the output CM further while the comparator decides, which is
-   the likely cause; it was not traced. The change was taken back, and the defect stays open.
+   2 mV of the offset row (0.055 mV before). The same figure came back in the sign-off of ce0a551
+   with this CMFB taken out, so the servo change made in the same work, not the CMFB, moved the
+   offset. There was no time left to run the CMFB on its own through a sign-off, so it stays out
+   and the defect stays open.
 
 Core layout
 -----------
@@ -364,6 +365,10 @@ Steering pair in triode at 1.62 V and 85 C
    build/xblocks and build/xci_new, against build/xci_old from 93bee66). At ss, 85 C and 1.62 V with
    high resistors, a corner of neither set, it reads 2.06 pA/rtHz against 3.85
    (build/xss_hot_rhigh and build/xss_hot_rhigh_old).
+   Taken back: in the clean-clone sign-off of ce0a551 (this change with the filter as before) the
+   offset trim at ff_hot held code 17 with an untrimmed offset of -0.034 mV and left -2.881 mV,
+   against the 2 mV of the offset row (0.055 mV before). The cause was not traced, so the sources
+   are as in 93bee66 and the noise misses at the crossings are open again.
 
 No operating point at ss_cold_hv
    At ss, -20 C and 1.98 V the noise, tia_loop, servo_loop and receiver decks failed dynamic gmin
