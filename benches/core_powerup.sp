@@ -16,8 +16,8 @@ let last = length(vd) - 1
 let vd_end = vd[last]
 let e_dm = abs(vd - vd_end)/0.02
 let e_out = abs((v(tia_p) + v(tia_n))/2 - v(vcm))/0.05
-* The input common mode is judged against its own final value, which must lie within 0.2 V of vcm,
-* so a servo that sets the inputs a little off vcm is not read as unsettled.
+* The servo's sources lift the inputs about 0.1 V above vcm by design, so the input common mode is
+* judged against its own final value, and that value must lie within 0.2 V of vcm.
 let cm_in = (v(in_p) + v(in_n))/2
 let cm_in_end = cm_in[last]
 let vcm_end = v(vcm)[last]

@@ -99,6 +99,12 @@ def core_deck(sign, code):
     return deck + "\n".join(control)
 
 
+def biased(sign, title):
+    """A deck's opening: the corner, the supply and the bias block with its outputs by name."""
+    return (decks.preamble(sign, title) + "vdd vdd 0 {vdd}\n"
+            + "xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n")
+
+
 def tia_deck(sign, code, temp, sweep, working_point):
     """The TIA alone: its transimpedance at the tone and, at the corner, its DC transfer.
 
@@ -134,9 +140,7 @@ def tia_deck(sign, code, temp, sweep, working_point):
 
 def unit_deck(sign):
     """One filter unit's DC transfer with its outputs held at vcm."""
-    deck = decks.preamble(sign, "* model: filter unit DC transfer")
-    deck += "vdd vdd 0 {vdd}\n"
-    deck += "xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n"
+    deck = biased(sign, "* model: filter unit DC transfer")
     deck += "xunit_bias vdd 0 ib_lpf vbp vbnc vbpc lpf_bias\n"
     # a buffered copy of vcm holds the outputs, so the unit's common-mode current does not pull the bias
     deck += "ecm vcm_copy 0 vcm 0 1\n"
@@ -154,9 +158,7 @@ def unit_deck(sign):
 
 def filter_deck(sign):
     """The whole filter: DC gain, offset, one DAC step, response and input capacitance."""
-    deck = decks.preamble(sign, "* model: filter")
-    deck += "vdd vdd 0 {vdd}\n"
-    deck += "xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n"
+    deck = biased(sign, "* model: filter")
     deck += "vdiff vdiff 0 0 ac 1\nediff_p fin_pd vcm vdiff 0 0.5\nediff_n fin_nd vcm vdiff 0 -0.5\n"
     deck += "rfin_p fin_pd fin_p 10k\nrfin_n fin_nd fin_n 10k\n"
     deck += ("xlpf vdd 0 fin_p fin_n fout_p fout_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
@@ -186,9 +188,7 @@ def filter_deck(sign):
 def mixer_deck(sign):
     """The mixer into the filter: on-resistance, switching delays and offset at the tone."""
     period = 1.0 / REF_HZ
-    deck = decks.preamble(sign, "* model: mixer")
-    deck += "vdd vdd 0 {vdd}\n"
-    deck += "xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n"
+    deck = biased(sign, "* model: mixer")
     deck += "ecm vcm_copy 0 vcm 0 1\n"
     deck += "vdiff vdiff 0 0.05\nein_p tia_p vcm_copy vdiff 0 0.5\nein_n tia_n vcm_copy vdiff 0 -0.5\n"
     deck += decks.reference_clock(REF_HZ)
@@ -545,8 +545,4 @@ def read_sum(log, label):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (decks.BenchError, demod.WaveformError, model.ModelError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "model", (model.ModelError,))

@@ -36,17 +36,7 @@ def held_part(sign, gain_code, code, ref_hz, title):
 def powerup_deck(sign, gain_code, code, ref_hz):
     """The held receiver from a supply ramp with the reference low, as the trim bench starts one."""
     deck = held_part(sign, gain_code, code, ref_hz, f"* held offset code {code}: power-up")
-    swaps = (("vdd vdd 0 {vdd}\n", "vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n"),
-             (decks.reference_clock(ref_hz), "vref ref_drive 0 0\nrref ref_drive ref 1k\n"))
-    for old, new in swaps:
-        if old not in deck:
-            raise decks.BenchError(f"power-up deck: no line '{old.strip()}' to replace")
-        deck = deck.replace(old, new)
-    powerup_s = offset_trim.POWERUP_S
-    deck += "\n".join([".control", "set filetype=ascii",
-                       f"tran 1m {powerup_s} {powerup_s - 1.5e-3:.4f} 1m uic", "write held_powerup.raw",
-                       ".endc", ".end", ""])
-    return deck
+    return decks.powerup_control(deck, ref_hz, offset_trim.POWERUP_S, "held_powerup")
 
 
 def held_deck(sign, gain_code, code, ref_hz, name, hints=None):
@@ -59,14 +49,8 @@ def held_deck(sign, gain_code, code, ref_hz, name, hints=None):
     # the trim deck's 50 us step, shortened with the reference period above 1 kHz
     step = min(50e-6, 50e-6 * gain_search.TONE_HZ / ref_hz)
     stop = SETTLE_S + max(WINDOW_S, WINDOW_PERIODS / ref_hz)
-    deck += "\n".join([
-        ".control",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        "save v(out_p) v(out_n)",
-        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-        "let out_p = v(out_p)", "let out_n = v(out_n)",
-        f"wrdata {name}.txt out_p out_n",
-        ".endc", ".end", ""])
+    deck += decks.transient_control(name, step, stop, ["v(out_p)", "v(out_n)"],
+                                    {"out_p": "v(out_p)", "out_n": "v(out_n)"})
     return deck
 
 
@@ -126,8 +110,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (decks.BenchError, demod.WaveformError, ValueError) as error:
-        print(f"offset_held bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "offset_held")

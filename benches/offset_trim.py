@@ -93,18 +93,9 @@ def powerup_deck(sign, gain_code):
     points are kept, as an ASCII raw file.
     """
     deck = receiver_part(sign, "* offset trim: power-up with static logic outputs", gain_code)
-    swaps = (("vdd vdd 0 {vdd}\n", "vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n"),
-             (decks.reference_clock(REF_HZ), "vref ref_drive 0 0\nrref ref_drive ref 1k\n"))
-    for old, new in swaps:
-        if old not in deck:
-            raise decks.BenchError(f"power-up deck: no line '{old.strip()}' to replace")
-        deck = deck.replace(old, new)
     deck += "vhalf half_drive 0 0\n" + "".join(f"vc{bit} c{bit}_drive 0 0\n" for bit in range(5))
     deck += decks.TRANSIENT_OPTIONS
-    deck += "\n".join([".control", "set filetype=ascii",
-                       f"tran 1m {POWERUP_S} {POWERUP_S - 1.5e-3:.4f} 1m uic", "write static_powerup.raw",
-                       ".endc", ".end", ""])
-    return deck
+    return decks.powerup_control(deck, REF_HZ, POWERUP_S, "static_powerup")
 
 
 def operating_point(log):
@@ -181,16 +172,9 @@ def trim_deck(sign, gain_code, hints):
     deck += ("atopins [d_done d_half d_c4 d_c3 d_c2 d_c1 d_c0]"
              " [trim_done half_drive c4_drive c3_drive c2_drive c1_drive c0_drive] to_pins\n")
 
-    deck += "\n".join([
-        ".control",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        "save v(out_p) v(out_n) v(trim_done) v(c0_drive) v(c1_drive) v(c2_drive) v(c3_drive) v(c4_drive)",
-        f"tran 50u {STOP_S:.6f} 0 50u",
-        "let out_p = v(out_p)", "let out_n = v(out_n)", "let done = v(trim_done)",
-        "let c0 = v(c0_drive)", "let c1 = v(c1_drive)", "let c2 = v(c2_drive)",
-        "let c3 = v(c3_drive)", "let c4 = v(c4_drive)",
-        "wrdata trim.txt out_p out_n done c0 c1 c2 c3 c4",
-        ".endc", ".end", ""])
+    outputs = {"out_p": "v(out_p)", "out_n": "v(out_n)", "done": "v(trim_done)"}
+    outputs.update({f"c{bit}": f"v(c{bit}_drive)" for bit in range(5)})
+    deck += decks.transient_control("trim", 50e-6, STOP_S, list(outputs.values()), outputs)
     return deck
 
 
@@ -238,8 +222,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (decks.BenchError, demod.WaveformError, ValueError) as error:
-        print(f"offset_trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "offset_trim")

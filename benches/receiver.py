@@ -70,8 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (decks.BenchError, demod.WaveformError, ValueError) as error:
-        print(f"receiver bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "receiver")

@@ -71,7 +71,8 @@ every corner and CI does not.
    * - R9 SAR waits in cycles
      - fails the 2 mV at 2 kHz
      - A fixed wait in cycles is too short for the filter at a fast reference.
-     - trim_wait selects 16 to 128 cycles a bit; the comparator latches on the ref edge.
+     - trim_wait selects 16 to 128 cycles a bit; the comparator latches on the rising ref edge and
+       the logic takes its decision on the falling edge, half a period later.
      - trim_rtl runs every trim_wait setting; offset_trim at 1 kHz
    * - R10 CI run count
      - costs CI time

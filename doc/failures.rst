@@ -173,22 +173,20 @@ Small unit's output common mode 17 mV high
    0.23, and a wider diode at the sinks' length copied less still (narrow-width effect). A W 1 L 20
    diode copies 0.228 and leaves the out node 2 mV from vcm.
 
-Common mode lost at full scale (open)
+Common mode lost at full scale
    At full scale each filter node swings about 0.25 V from vcm, but each unit's CMFB pairs, in weak
-   inversion on 100 nA tails, are linear over a few tens of millivolts. With one output high and
-   the other low both pairs saturate and the CM loop gain collapses. The output CM rises with the
-   signal (158.3 mV at 0.5 V out at ss_cold), the whole receiver at 5 uA reads 7% above five times
-   its 1 uA output at ss_cold, and the model's linearity reads 11.66% there. A degenerated CMFB was
-   tried: split tails of about 57 nA (W 4.2, L 60) with 8.2 MOhm of res_high_po between the sources
-   of each pair, and W 20 L 0.5 inputs. It held the CM within 7.5, 0.4 and -2.7 mV at full scale at
-   ss_cold, tt and ff_hot, brought the model's linearity to 0.15, 0.11 and 0.11%, raised the CM
-   phase margin to 83 to 89 degrees and let the ss_cold_hv decks converge (``signoff sim`` of model
-   and lpf_loop into build/cmfb_*). In the clean-clone sign-off of 675a0f6, though, the offset trim
-   at ff_hot then held code 17 with an untrimmed offset of -0.034 mV and left -2.881 mV, against the
-   2 mV of the offset row (0.055 mV before). The same figure came back in the sign-off of ce0a551
-   with this CMFB taken out, so the servo change made in the same work, not the CMFB, moved the
-   offset. There was no time left to run the CMFB on its own through a sign-off, so it stays out
-   and the defect stays open.
+   inversion on 100 nA tails, were linear over a few tens of millivolts. With one output high and
+   the other low both pairs saturated and the CM loop gain collapsed. The output CM rose with the
+   signal (158.3 mV at 0.5 V out at ss_cold), the whole receiver at 5 uA read 7% above five times
+   its 1 uA output at ss_cold, and the model's linearity read 11.66% there. Each pair now has split
+   tails of about 57 nA (W 4.2, L 60) with 8.2 MOhm of res_high_po between its sources, and W 20 L
+   0.5 inputs that leave the tails headroom at 1.62 V. It holds the CM within 7.5, 0.4 and -2.7 mV
+   at full scale at ss_cold, tt and ff_hot, brings the model's linearity to 0.15, 0.11 and 0.11%,
+   raises the CM phase margin to 83 to 89 degrees and lets the ss_cold_hv decks converge
+   (``signoff sim`` of model and lpf_loop into build/cmfb_*, an earlier session's runs). It was
+   taken out once, because the sign-off of the commit that brought it in missed the offset row at
+   ff_hot; that miss came from the comparator's sampling (Comparator read while it decides), not
+   from the filter, and the CMFB is back.
 
 Core layout
 -----------
@@ -270,6 +268,24 @@ Offset trim held the wrong code with a looser step control
    With trtol 14 in the trim deck too, a trim at tt held code 15 for an untrimmed offset of
    +0.02 mV (1.96 mV trimmed). The comparator's regeneration was followed too coarsely, and it read
    the +1 mV of the half step as negative. The trim deck keeps trtol 7.
+
+Comparator read while it decides
+   The trim logic sampled comp on the same rising edge of ref that starts the comparator's decision.
+   While the StrongARM latch regenerates, its output stage passes through the other state for about
+   25 ns, starting about 5 ns into the 10 ns edge, so the logic's sample raced it. With the servo
+   sources lifted (Steering pair in triode at 1.62 V and 85 C) the race went the wrong way at ff_hot
+   on the last bit: the filter read -1.34 mV with the half step on, the comparator's output rose at
+   4.9 ns and settled low at 27 ns, and the logic, seeing ref cross its threshold at 5.0 ns, kept
+   bit 0. The trim held code 17 and left -2.88 mV (a copy of the trim deck that also wrote the
+   comparator, the reference and the codes, run with the sources lifted and the degenerated CMFB).
+   The held code 15 of the looser step control above may have been the same race. The logic now
+   takes comp into its own register on the falling edge of ref, half a period after the decision
+   starts, and uses it on the next rising edge. With that change, the lifted sources and the
+   degenerated CMFB, offset_trim holds code 16 at tt, ss_cold and ff_hot and leaves -0.017, -0.005
+   and -0.055 mV (``signoff sim ... offset_trim --samples 0`` into build/ot_fix_CORNER). The flow's
+   slow setup slack fell from 10.72 to 3.01 ns (trim_flow into build/flow_fix): comp now reaches its
+   register in half of the 20 ns clock that the flow is timed at, after the 6 ns given to the logic
+   outside.
 
 Offset-trim runs lost to the logic co-simulation
    Two of nine runs of the offset_trim bench at tt failed (2026-12-23, after the filter's small
@@ -365,10 +381,9 @@ Steering pair in triode at 1.62 V and 85 C
    build/xblocks and build/xci_new, against build/xci_old from 93bee66). At ss, 85 C and 1.62 V with
    high resistors, a corner of neither set, it reads 2.06 pA/rtHz against 3.85
    (build/xss_hot_rhigh and build/xss_hot_rhigh_old).
-   Taken back: in the clean-clone sign-off of ce0a551 (this change with the filter as before) the
-   offset trim at ff_hot held code 17 with an untrimmed offset of -0.034 mV and left -2.881 mV,
-   against the 2 mV of the offset row (0.055 mV before). The cause was not traced, so the sources
-   are as in 93bee66 and the noise misses at the crossings are open again.
+   The change was taken out once, because the clean-clone sign-off of ce0a551 missed the offset row
+   at ff_hot (code 17 held for an untrimmed -0.034 mV, leaving -2.881 mV). The cause was the
+   comparator's sampling (Comparator read while it decides), and the change is back.
 
 No operating point at ss_cold_hv
    At ss, -20 C and 1.98 V the noise, tia_loop, servo_loop and receiver decks failed dynamic gmin
@@ -387,5 +402,4 @@ No operating point at ss_cold_hv
    Four times the CM pull-up of the servo integrator (xmnc2 W 6) fails too. The degenerated filter
    CMFB (Common mode lost at full scale) removes the jump: with it all three block decks converge at
    ss_cold_hv, at 2.23 pA/rtHz, 78.2 degrees and 1.63 Hz on the extracted core (build/xhv_now), and
-   at 2.21 pA/rtHz with the core of 93bee66 (build/xhv_oldcore_newlpf). That CMFB was taken back
-   (it moved the trimmed offset at ff_hot), so ss_cold_hv has no operating point again.
+   at 2.21 pA/rtHz with the core of 93bee66 (build/xhv_oldcore_newlpf).

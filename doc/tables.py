@@ -87,19 +87,13 @@ def read(path):
 
 
 def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
+    """The last value printed under each name."""
+    return {name: values[-1] for name, values in all_figures(text).items()}
 
 
 def all_figures(text):
-    """Every value printed under each name, in order; a deck may print a name once for each node."""
+    """Every value printed under each name, in order; a deck may print a name once for each node.
+    A line whose value is not a number (a word or a path after '=') holds no figure."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -325,10 +319,15 @@ def crossings(build):
         text += "The block benches have not been run at the crossings.\n"
         misses.append("The block benches have not been run at the crossings.")
 
+    return with_misses(text, misses)
+
+
+
+def with_misses(text, misses):
+    """The page's text closed by its list of misses and failures, and the list."""
     text += "\n" + heading("Misses and failures", "-")
     text += "".join(f"- {miss}\n" for miss in misses) if misses else "None.\n"
     return text, misses
-
 
 # Power-up
 
@@ -379,9 +378,7 @@ def powerup(build):
             log = run.log(corner)
             reasons = [line.strip() for line in log.splitlines() if line.startswith(("dc0:", "dc10:"))]
             misses.append(f"{corner}: " + ("; ".join(reasons) or "checks failed") + ".")
-    text += "\n" + heading("Misses and failures", "-")
-    text += "".join(f"- {miss}\n" for miss in misses) if misses else "None.\n"
-    return text, misses
+    return with_misses(text, misses)
 
 
 # Mismatch
@@ -459,9 +456,7 @@ def mismatch(build):
     else:
         text += "The held-code runs did not run.\n"
         misses.append("Held code: no run.")
-    text += "\n" + heading("Misses and failures", "-")
-    text += "".join(f"- {miss}\n" for miss in misses) if misses else "None.\n"
-    return text, misses
+    return with_misses(text, misses)
 
 
 def wrap(text, width=100):

@@ -29,8 +29,9 @@ set_output_delay {*}$outside -max 6.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # asynchronous inputs
-# trim_start enters the start synchroniser, and comp is sampled by the code register once a decision.
-# Both change at any time, so their hold checks are dropped. The setup check still bounds their routes.
+# trim_start enters the start synchroniser, and comp is taken by its own register on the falling edge
+# of clk, half a period after the comparator starts a decision. Both change at any time, so their hold
+# checks are dropped. The setup check still bounds their routes.
 set_false_path -hold -from [get_ports {trim_start comp}]
 
 # trim_wait is a static setting, so only its setup check is kept.

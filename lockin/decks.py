@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +22,19 @@ rsk pd_k in_n 50
 
 class BenchError(RuntimeError):
     """A simulation that failed or cannot be trusted."""
+
+
+
+def bench_main(main, bench, errors=()):
+    """Run a bench's main. A failed or untrusted simulation, a bad waveform or an unreadable value
+    (BenchError, demod's WaveformError, ValueError and any of errors) ends it with one line on
+    stderr and exit status 1, which signoff reads as a failed run."""
+    from lockin import demod
+    try:
+        main()
+    except (BenchError, demod.WaveformError, ValueError, *errors) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 @dataclass
@@ -67,6 +81,39 @@ def preamble(sign, title, temp=None, vdd=None):
 # the same worst trimmed offset (0.932 mV, seed 5), and the ends of their untrimmed range moved by
 # 4 uV at most.
 TRANSIENT_OPTIONS = ".option vntol=1e-5\n"
+
+
+# wrdata settings of every transient: one time column, vector names, nine digits
+WRDATA_HEAD = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+
+
+def transient_control(name, step_s, stop_s, saves, columns):
+    """A .control block of one transient that keeps only saves and writes name.txt.
+
+    columns maps each column of name.txt to its ngspice expression of the saved vectors.
+    """
+    lines = [".control", *WRDATA_HEAD, "save " + " ".join(saves),
+             f"tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g}"]
+    lines += [f"let {column} = {expression}" for column, expression in columns.items()]
+    lines += [f"wrdata {name}.txt {' '.join(columns)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def powerup_control(deck, ref_hz, stop_s, name):
+    """deck run from a supply ramp of 10 us with the reference held low, for stop_s.
+
+    Only the last 1.5 ms are kept, as the ASCII raw file name.raw. The deck must hold the supply
+    and the reference clock as this module writes them.
+    """
+    swaps = (("vdd vdd 0 {vdd}\n", "vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n"),
+             (reference_clock(ref_hz), "vref ref_drive 0 0\nrref ref_drive ref 1k\n"))
+    for old, new in swaps:
+        if old not in deck:
+            raise BenchError(f"power-up deck: no line '{old.strip()}' to replace")
+        deck = deck.replace(old, new)
+    return deck + "\n".join([".control", "set filetype=ascii",
+                             f"tran 1m {stop_s} {stop_s - 1.5e-3:.4f} 1m uic", f"write {name}.raw",
+                             ".endc", ".end", ""])
 
 
 def logic_source(name, node, level):
@@ -194,14 +241,9 @@ def receiver_transient(sign, code, tone_a, dc_a, name, ref_hz, max_step_s, stop_
     deck += logic_source("half", "dac_half", 0)
     deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
              " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
-    deck += "\n".join([
-        ".control",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        "save v(out_p) v(out_n) v(xreceiver.tia_p) v(xreceiver.tia_n) i(vdd) i(vpd)",
-        f"tran {max_step_s:.6g} {stop_s} 0 {max_step_s:.6g}",
-        "let out_p = v(out_p)", "let out_n = v(out_n)",
-        "let tia_p = v(xreceiver.tia_p)", "let tia_n = v(xreceiver.tia_n)",
-        "let idd = -i(vdd)", "let ipd = i(vpd)",
-        f"wrdata {name}.txt out_p out_n tia_p tia_n idd ipd",
-        ".endc", ".end", ""])
+    deck += transient_control(
+        name, max_step_s, stop_s,
+        ["v(out_p)", "v(out_n)", "v(xreceiver.tia_p)", "v(xreceiver.tia_n)", "i(vdd)", "i(vpd)"],
+        {"out_p": "v(out_p)", "out_n": "v(out_n)", "tia_p": "v(xreceiver.tia_p)",
+         "tia_n": "v(xreceiver.tia_n)", "idd": "-i(vdd)", "ipd": "i(vpd)"})
     return deck

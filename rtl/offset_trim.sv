@@ -3,6 +3,8 @@
 // settling interval, then tests bits 4 down to 0, each after its own wait of trim_wait cycles.
 // Sign convention: a higher code lowers out_p - out_n, so a bit is kept while comp (out_p above out_n)
 // is still high. The half step is on only while searching, so the held code rounds to the nearest step.
+// The comparator decides on the rising edge of clk and its output moves for some tens of nanoseconds
+// after it, so comp is taken on the falling edge, half a period later, and used on the next rising edge.
 
 `timescale 1us/1ns
 
@@ -27,6 +29,7 @@ module offset_trim (
   logic [2:0] bit_index;
   logic [6:0] last_count;
   logic       start_edge;
+  logic       comp_held;
 
   // start synchroniser
   // The stages reset high so that a request already held at reset is not taken as an edge.
@@ -35,6 +38,13 @@ module offset_trim (
     else        start_sync <= {start_sync[1:0], trim_start};
 
   assign start_edge = start_sync[1] & ~start_sync[2];
+
+  // comparator decision
+  // The latch's output passes through the other state while it regenerates, just after the rising
+  // edge that starts a decision; sampled on that same edge, it races the new decision.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) comp_held <= 1'b0;
+    else        comp_held <= comp;
 
   // wait length, 16 to 128 cycles
   assign last_count = (7'd16 << trim_wait) - 7'd1;
@@ -67,7 +77,7 @@ module offset_trim (
         TEST:
           if (count == last_count) begin
             count <= '0;
-            if (!comp) offset_code[bit_index] <= 1'b0;
+            if (!comp_held) offset_code[bit_index] <= 1'b0;
             if (bit_index == 3'd0) begin
               phase     <= IDLE;
               half_step <= 1'b0;

@@ -100,12 +100,42 @@ xmkn13 casn_n cmfb kn12 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=
 xmcn_n out_n vbnc casn_n vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to xmcn_p
 
 * CMFB, two PMOS pairs against vcm
-xmct_a cma vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 100 nA, half of the vbp diode
-xmca1 vss cm_p cma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail saturated at 0.81 V
-xmca2 cmfb vcm cma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmca1
-xmct_b cmb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matched to xmct_a
-xmcb1 vss cm_n cmb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmca1
-xmcb2 cmfb vcm cmb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmca1
+* Each pair is degenerated between split tails to stay linear with its node 0.35 V either side of vcm.
+* Undegenerated weak-inversion pairs saturated at the full-scale swing and lost the common mode.
+xmcta1_1 cta1_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ about 57 nA at tt, L 60 holds it while the source moves and W puts the output CM within 10 mV of vcm at the corners
+xmcta1_2 cta1_2 vbp cta1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmcta1_3 cma1 vbp cta1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmca1 vss cm_p cma1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 40 keeps VSG low enough for the tail to feed it with cm_p 0.35 V above vcm at ss_cold
+xmcta2_1 cta2_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ matched to xmcta1
+xmcta2_2 cta2_2 vbp cta2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmcta2_3 cma2 vbp cta2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmca2 cmfb vcm cma2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xmca1
+xrca_1 cma1 rca_1 vss sky130_fd_pr__res_high_po w=0.35 l=920 $ nine units of 0.92 MOhm, tail current times R is 0.47 V at tt and 0.38 V at ss_cold
+xrca_2 rca_1 rca_2 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_3 rca_2 rca_3 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_4 rca_3 rca_4 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_5 rca_4 rca_5 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_6 rca_5 rca_6 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_7 rca_6 rca_7 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_8 rca_7 rca_8 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_9 rca_8 cma2 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xmctb1_1 ctb1_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ matched to xmcta1
+xmctb1_2 ctb1_2 vbp ctb1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmctb1_3 cmb1 vbp ctb1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmcb1 vss cm_n cmb1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xmca1
+xmctb2_1 ctb2_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ matched to xmcta1
+xmctb2_2 ctb2_2 vbp ctb2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmctb2_3 cmb2 vbp ctb2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmcb2 cmfb vcm cmb2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xmca1
+xrcb_1 cmb1 rcb_1 vss sky130_fd_pr__res_high_po w=0.35 l=920 $ matched to xrca
+xrcb_2 rcb_1 rcb_2 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_3 rcb_2 rcb_3 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_4 rcb_3 rcb_4 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_5 rcb_4 rcb_5 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_6 rcb_5 rcb_6 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_7 rcb_6 rcb_7 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_8 rcb_7 rcb_8 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_9 rcb_8 cmb2 vss sky130_fd_pr__res_high_po w=0.35 l=920
 xmcd1 cd1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the 100 nA from the vcm side, W/L 1/60 so the sinks copy about 0.23
 xmcd2 cd2 cmfb cd1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcd3 cmfb cmfb cd2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -172,12 +202,40 @@ xmkn4 casn_n cmfb kn3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 xmcn_n out_n vbnc casn_n vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as xmcn_p
 
 * CMFB as lpf_ota, with a one-device diode
-xmct_a cma vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 100 nA as lpf_ota
-xmca1 vss cm_p cma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as lpf_ota
-xmca2 cmfb vcm cma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmca1
-xmct_b cmb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmct_a
-xmcb1 vss cm_n cmb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmca1
-xmcb2 cmfb vcm cmb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmca1
+xmcta1_1 cta1_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as lpf_ota
+xmcta1_2 cta1_2 vbp cta1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmcta1_3 cma1 vbp cta1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmca1 vss cm_p cma1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as lpf_ota
+xmcta2_1 cta2_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as xmcta1
+xmcta2_2 cta2_2 vbp cta2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmcta2_3 cma2 vbp cta2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmca2 cmfb vcm cma2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmca1
+xrca_1 cma1 rca_1 vss sky130_fd_pr__res_high_po w=0.35 l=920 $ as lpf_ota
+xrca_2 rca_1 rca_2 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_3 rca_2 rca_3 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_4 rca_3 rca_4 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_5 rca_4 rca_5 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_6 rca_5 rca_6 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_7 rca_6 rca_7 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_8 rca_7 rca_8 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrca_9 rca_8 cma2 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xmctb1_1 ctb1_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as xmcta1
+xmctb1_2 ctb1_2 vbp ctb1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmctb1_3 cmb1 vbp ctb1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmcb1 vss cm_n cmb1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmca1
+xmctb2_1 ctb2_1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as xmcta1
+xmctb2_2 ctb2_2 vbp ctb2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmctb2_3 cmb2 vbp ctb2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=20 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmcb2 cmfb vcm cmb2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmca1
+xrcb_1 cmb1 rcb_1 vss sky130_fd_pr__res_high_po w=0.35 l=920 $ as xrca
+xrcb_2 rcb_1 rcb_2 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_3 rcb_2 rcb_3 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_4 rcb_3 rcb_4 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_5 rcb_4 rcb_5 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_6 rcb_5 rcb_6 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_7 rcb_6 rcb_7 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_8 rcb_7 rcb_8 vss sky130_fd_pr__res_high_po w=0.35 l=920
+xrcb_9 rcb_8 cmb2 vss sky130_fd_pr__res_high_po w=0.35 l=920
 xmcd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the 100 nA from the vcm side, the sinks' width
 
 * CM loop compensation as lpf_ota; the cmfb pole is higher here, its gate area a third

@@ -8,13 +8,16 @@ xrb sb vss vss sky130_fd_pr__res_high_po w=0.35 l=29.1 $ 30 kOhm, 0.15 V
 xmleg pgate ib_servo leg_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.5 uA into the PMOS diode
 xrleg leg_s vss vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm
 xmpd pgate pgate pd_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS reference, same drop as the sources
-xrpd vdd pd_s vss sky130_fd_pr__res_high_po w=0.35 l=119.75 $ 120 kOhm, 8x the source resistor
+xrpd vdd pd_s vss sky130_fd_pr__res_high_po w=0.35 l=119.75 $ 120 kOhm, 9x the source resistor
 
 * input sources
-xmps_p in_p pgate ps_p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA, 8x the diode, 15.7 uA at ss_cold bias
-xrps_p vdd ps_p vss sky130_fd_pr__res_high_po w=0.35 l=14.12 $ 15 kOhm, 0.3 V leaves xmleg 0.16 V at ss_cold
-xmps_n in_n pgate ps_n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA, 8x the diode
-xrps_n vdd ps_n vss sky130_fd_pr__res_high_po w=0.35 l=14.12 $ 15 kOhm
+* The sources carry 9/8 of the pair tail, and the 5 uA left over at tt flows out through the feedback
+* resistors. This lifts the TIA inputs about 0.1 V above vcm, which keeps the steering pair saturated
+* at 1.62 V and 85 C.
+xmps_p in_p pgate ps_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 22.5 uA, 9x the diode, 17.7 uA at ss_cold bias
+xrps_p vdd ps_p vss sky130_fd_pr__res_high_po w=0.35 l=12.44 $ 13.3 kOhm, 0.3 V leaves xmleg 0.16 V at ss_cold
+xmps_n in_n pgate ps_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 22.5 uA, 9x the diode
+xrps_n vdd ps_n vss sky130_fd_pr__res_high_po w=0.35 l=12.44 $ 13.3 kOhm
 
 * steering pair and its tail
 * With DC on the inputs the pair runs unequal currents and passes part of any tail noise on as a difference.
