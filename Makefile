@@ -59,8 +59,8 @@ powerup:
 
 # untrimmed offset over 32 seeds, and the trim over 8 seeds with its code held at 100 Hz to 2 kHz
 mismatch:
-	$(call sim,mismatch/untrimmed,$(CONFIG) offset_untrimmed --corner tt --samples 32 -j 2)
-	$(call sim,mismatch/held,$(CONFIG) offset_held --corner tt --samples 8 -j 2)
+	$(call sim,mismatch/untrimmed,$(CONFIG) offset_untrimmed --corner tt --samples 32 -j 4)
+	$(call sim,mismatch/held,$(CONFIG) offset_held --corner tt --samples 8 -j 4)
 	$(PYTHON) doc/tables.py mismatch
 
 # error-and-noise model at the CI corners, with the transistor runs that its records are checked
@@ -74,11 +74,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; each must end in PASS or OPEN
+# The eleven offset trims (3 corners and 8 seeds, about 13 CPU minutes each) are the longest runs.
+# With 12 jobs they share the 8 cores in one wave instead of running in two, one after the other;
+# each ngspice run still has one thread.
+SIGNOFF_JOBS ?= 12
 signoff: layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  mkdir -p build && git describe --always --dirty > build/signoff-$$(basename $$config .toml).commit; \
-	  $(SIGNOFF) run $$config; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config; \
 	done
 
 # doc/datasheet.rst and its plots from the last make signoff and make model runs; needs matplotlib

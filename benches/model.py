@@ -27,6 +27,14 @@ RECORD_TEMPS = np.arange(-20, 86, 5)
 LINEARITY_TONES_A = np.linspace(0.25e-6, FULL_SCALE_A, 20)
 UNIT_SWEEP_V = 0.7
 FILTER_SWEEP_V = 0.35
+# The filter's DC transfer is read from a staircase from -FILTER_SWEEP_V to +FILTER_SWEEP_V in
+# FILTER_LEVELS steps, FILTER_HOLD_S a level: its poles settle with a time constant of at most 10 ms
+# (f0 24 Hz, Q 0.72 at ss_cold), so a level holds 6 of them. One direction throughout, so that the
+# little each level lags behind is the same everywhere and does not bend the transfer. A DC sweep
+# needed gmin stepping at every point (about 200 CPU s a corner).
+FILTER_LEVELS = 70
+FILTER_HOLD_S = 0.060
+FILTER_RAMP_S = 1e-3
 TIA_SWEEP_A = 6e-6
 # make model asks for the records' own transistor runs; CI runs the 1 uA one alone
 RECORDS = os.environ.get("SIGNOFF_RECORDS", "0") not in ("", "0")
@@ -156,23 +164,47 @@ def unit_deck(sign):
     return deck
 
 
+def staircase():
+    """PWL points of the filter's input staircase: level k from k x hold, after a ramp of FILTER_RAMP_S."""
+    step = 2 * FILTER_SWEEP_V / FILTER_LEVELS
+    points = [(0.0, -FILTER_SWEEP_V)]
+    for level in range(1, FILTER_LEVELS + 1):
+        start = level * FILTER_HOLD_S
+        below = -FILTER_SWEEP_V + (level - 1) * step
+        points += [(start, below), (start + FILTER_RAMP_S, below + step)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def staircase_levels(path):
+    """The filter's settled levels from the staircase run: input, output and output CM at the end of
+    each hold."""
+    data = read_columns(path, ["time", "vin", "vout", "vcm_out"])
+    ends = (np.arange(FILTER_LEVELS + 1) + 1) * FILTER_HOLD_S - FILTER_RAMP_S / 2
+    if data["time"][-1] < ends[-1]:
+        raise decks.BenchError(f"{path}: the staircase stops at {data['time'][-1]:.4g} s")
+    return {key: np.interp(ends, data["time"], data[key]) for key in ("vin", "vout", "vcm_out")}
+
+
 def filter_deck(sign):
     """The whole filter: DC gain, offset, one DAC step, response and input capacitance."""
     deck = biased(sign, "* model: filter")
-    deck += "vdiff vdiff 0 0 ac 1\nediff_p fin_pd vcm vdiff 0 0.5\nediff_n fin_nd vcm vdiff 0 -0.5\n"
+    # the input is the AC source plus the staircase, which estair leaves out of the other analyses
+    deck += "vdiff vdiff vstair 0 ac 1\nestair vstair 0 stair 0 0\n"
+    deck += f"vst stair 0 pwl({staircase()})\n"
+    deck += "ediff_p fin_pd vcm vdiff 0 0.5\nediff_n fin_nd vcm vdiff 0 -0.5\n"
     deck += "rfin_p fin_pd fin_p 10k\nrfin_n fin_nd fin_n 10k\n"
     deck += ("xlpf vdd 0 fin_p fin_n fout_p fout_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
              "cload_p fout_p 0 6p\ncload_n fout_n 0 6p\n")
     deck += filter_inputs()
+    stop = (FILTER_LEVELS + 1) * FILTER_HOLD_S
     control = [".control"] + CONTROL_HEAD + [
         "op", 'echo "filter offset $&v(fout_p) $&v(fout_n)"',
-        # out from zero each way, so that each point starts from its neighbour
-        f"dc vdiff 0 {FILTER_SWEEP_V} {FILTER_SWEEP_V / 35}",
-        "let vout = v(fout_p) - v(fout_n)", "let vcm_out = (v(fout_p) + v(fout_n)) / 2 - v(vcm)",
-        "wrdata filter_up.txt vout vcm_out",
-        f"dc vdiff 0 {-FILTER_SWEEP_V} {-FILTER_SWEEP_V / 35}",
-        "let vout = v(fout_p) - v(fout_n)", "let vcm_out = (v(fout_p) + v(fout_n)) / 2 - v(vcm)",
-        "wrdata filter_down.txt vout vcm_out",
+        "alter @estair[gain] = 1",
+        f"tran {FILTER_RAMP_S:g} {stop:g} 0 {FILTER_RAMP_S:g}",
+        "let vin = v(vdiff)", "let vout = v(fout_p) - v(fout_n)",
+        "let vcm_out = (v(fout_p) + v(fout_n)) / 2 - v(vcm)",
+        "wrdata filter_dc.txt vin vout vcm_out"]
+    control += ["alter @estair[gain] = 0",
         "ac dec 20 0.5 2k",
         "let h_re = real(v(fout_p) - v(fout_n))", "let h_im = imag(v(fout_p) - v(fout_n))",
         "wrdata filter_ac.txt h_re h_im",
@@ -390,10 +422,8 @@ def main():
     code17 = read_pair(logs["filter"], "filter code17")
     data = read_columns(sign.folder / "filter_ac.txt", ["frequency", "h_re", "h_im"])
     _, f0, q = model.fit_biquad(data["frequency"], data["h_re"] + 1j * data["h_im"])
-    up = read_sweep(sign.folder / "filter_up.txt", ["vdiff", "vout", "vcm_out"])
-    down = read_sweep(sign.folder / "filter_down.txt", ["vdiff", "vout", "vcm_out"])
-    sweep = {key: np.concatenate([down[key][::-1], up[key][1:]]) for key in up}
-    lpf = model.Filter(transfer=model.Transfer(sweep["vdiff"], sweep["vout"]), f0_hz=f0, q=q,
+    sweep = staircase_levels(sign.folder / "filter_dc.txt")
+    lpf = model.Filter(transfer=model.Transfer(sweep["vin"], sweep["vout"]), f0_hz=f0, q=q,
                        dac_step_v=code17 - offset, input_unit=unit)
 
     # mixer
@@ -440,8 +470,8 @@ def main():
     print(f"dac_step_mv = {lpf.dac_step_v * 1e3:.4g}")
     print(f"filter_c_in_pf = {mixer.load_farad * 1e12:.4g}")
     # output common mode where the output reaches the full-scale 500 mV
-    full_in = float(np.interp(0.5, sweep["vout"], sweep["vdiff"]))
-    print(f"filter_cm_at_full_scale_mv = {np.interp(full_in, sweep['vdiff'], sweep['vcm_out']) * 1e3:.4g}")
+    full_in = float(np.interp(0.5, sweep["vout"], sweep["vin"]))
+    print(f"filter_cm_at_full_scale_mv = {np.interp(full_in, sweep['vin'], sweep['vcm_out']) * 1e3:.4g}")
 
     # model and transistors
     gain_model = receiver.gain(REF_HZ)
@@ -505,7 +535,7 @@ def main():
         "linearity": {"tone_ua": list(LINEARITY_TONES_A * 1e6),
                       "vout_mv": [receiver.output(a, REF_HZ) * 1e3 for a in LINEARITY_TONES_A],
                       "error_pct": errors},
-        "filter_dc": {"in_mv": list(sweep["vdiff"] * 1e3), "out_mv": list(sweep["vout"] * 1e3),
+        "filter_dc": {"in_mv": list(sweep["vin"] * 1e3), "out_mv": list(sweep["vout"] * 1e3),
                       "out_cm_shift_mv": list(sweep["vcm_out"] * 1e3)},
         "noise": {"freq_hz": list(spectrum["frequency"]), "in_pa": list(spectrum["in_pa"]),
                   "by_block_pa": groups},

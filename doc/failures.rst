@@ -354,6 +354,20 @@ No operating point for the whole receiver at ss, 85 C and 1.62 V
    ngspice fell back on a transient one. The same receiver converges at ss_cold and at the crossing
    ss_rclow_hot (resistors low). The run is kept in the records as failed; it is not fixed.
 
+Filter DC sweep in gmin steps
+   The model's DC sweep of the whole filter failed plain Newton at every point, even from its
+   neighbour's solution, and each point went through dynamic and then true gmin stepping. The filter
+   deck took 272 CPU s at tt in the clean-clone sign-off of 2082263, and the model bench ran twice
+   in CI (once more under the gain-bits fault), which put CI at about 37 minutes. With the iteration
+   limits raised to 2000 the operating point alone still went to gmin stepping (46 CPU s), and
+   rshunt of 1e12 Ohm or half the sweep step did not help either (122 and 247 CPU s for one
+   direction, against 118; scratch copies of the CI deck). The integrators have no DC path but the
+   loop around them, so the DC Jacobian is nearly singular; in a transient the capacitors' companion
+   conductances keep it regular. The deck now drives a staircase of 35 levels each way, 60 ms a
+   level (six of the poles' longest time constant), and reads each level at the end of its hold. At
+   tt it agrees with the DC sweep within 8 uV over the whole range and its common mode within 1 uV,
+   and the deck takes 32 CPU s.
+
 SPICE comments
 --------------
 
