@@ -60,7 +60,7 @@ powerup:
 # untrimmed offset over 32 seeds, and the trim over 8 seeds with its code held at 100 Hz to 2 kHz
 mismatch:
 	$(call sim,mismatch/untrimmed,$(CONFIG) offset_untrimmed --corner tt --samples 32 -j 4)
-	$(call sim,mismatch/held,$(CONFIG) offset_held --corner tt --samples 8 -j 4)
+	$(call sim,mismatch/held,$(CONFIG) offset_held --corner tt --samples 8 -j 8)
 	$(PYTHON) doc/tables.py mismatch
 
 # error-and-noise model at the CI corners, with the transistor runs that its records are checked

@@ -595,8 +595,9 @@ def document(root, build, out, model=True, plots=True):
              "modulation off.\n\n")
 
     text += heading("Pins", "-") + pin_table(root) + "\n"
-    text += ("The offset-trim logic is a separate digital block clocked by ref. It reads cmp_out and "
-             "drives dac0 to dac4 and dac_half.\n\n")
+    text += ("The offset-trim logic is a separate digital block clocked by ref. It takes cmp_out on the "
+             "falling edge of ref, half a period after the comparator starts its decision on the rising "
+             "edge, and drives dac0 to dac4 and dac_half.\n\n")
 
     text += heading("Operating conditions", "-")
     text += table(["Parameter", "Least", "Typical", "Greatest", "Unit"], [list(row) for row in CONDITIONS])

@@ -351,8 +351,9 @@ TIA sweep on a second DC state
 No operating point for the whole receiver at ss, 85 C and 1.62 V
    The model's record run at the other end of the temperature range (make model at ss_cold, run at
    85 C with the corner's process, supply, resistors and capacitors) found no operating point, and
-   ngspice fell back on a transient one. The same receiver converges at ss_cold and at the crossing
-   ss_rclow_hot (resistors low). The run is kept in the records as failed; it is not fixed.
+   ngspice fell back on a transient one. The same receiver converged at ss_cold and at the crossing
+   ss_rclow_hot (resistors low). With the degenerated filter CMFB (Common mode lost at full scale)
+   the run converges: make model on faf9781 reads 102.80 kOhm there against the model's 103.11.
 
 Filter DC sweep in gmin steps
    The model's DC sweep of the whole filter failed plain Newton at every point, even from its
@@ -397,7 +398,8 @@ Steering pair in triode at 1.62 V and 85 C
    (build/xss_hot_rhigh and build/xss_hot_rhigh_old).
    The change was taken out once, because the clean-clone sign-off of ce0a551 missed the offset row
    at ff_hot (code 17 held for an untrimmed -0.034 mV, leaving -2.881 mV). The cause was the
-   comparator's sampling (Comparator read while it decides), and the change is back.
+   comparator's sampling (Comparator read while it decides), and the change is back. make crossings
+   on 2082263 reads 2.585 and 2.38 pA/rtHz at ff_hot_lv and ss_rclow_hot (doc/crossings.rst).
 
 No operating point at ss_cold_hv
    At ss, -20 C and 1.98 V the noise, tia_loop, servo_loop and receiver decks failed dynamic gmin
@@ -416,4 +418,6 @@ No operating point at ss_cold_hv
    Four times the CM pull-up of the servo integrator (xmnc2 W 6) fails too. The degenerated filter
    CMFB (Common mode lost at full scale) removes the jump: with it all three block decks converge at
    ss_cold_hv, at 2.23 pA/rtHz, 78.2 degrees and 1.63 Hz on the extracted core (build/xhv_now), and
-   at 2.21 pA/rtHz with the core of 93bee66 (build/xhv_oldcore_newlpf).
+   at 2.21 pA/rtHz with the core of 93bee66 (build/xhv_oldcore_newlpf). make crossings on 2082263,
+   with that CMFB in, finds the operating point at ss_cold_hv in every block deck and in the whole
+   receiver (doc/crossings.rst).
