@@ -214,17 +214,24 @@ def receiver_table(run, cases, names, misses):
             if failed[case] or value is None:
                 row.append("failed")
                 continue
-            text = number(value, digits)
-            for about, low, high, row_unit in spec_rows("receiver", figure, corner):
-                if not within(value, low, high):
-                    text += " (missed)"
-                    misses.append(f"{names[case]}: {about} is {text.split()[0]} {row_unit}, "
-                                  f"against {limit_text(low, high)} {row_unit}.")
-            row.append(text)
+            shown = number(value, digits)
+            limits = spec_rows("receiver", figure, corner)
+            row.append(shown + judged(names[case], [(value, shown)], limits, misses))
         rows.append(row)
     rows.append(["CPU time", "s"] + [number(cpu_seconds(found[case]), 0) if not failed[case] else "failed"
                                      for case in cases])
     return table(header, rows)
+
+
+def judged(case, values, limits, misses):
+    """' (missed)' for each value, shown as given, that a row's limit refuses, with a line in misses."""
+    marks = ""
+    for about, low, high, unit in limits:
+        for value, shown in values:
+            if not within(value, low, high):
+                marks += " (missed)"
+                misses.append(f"{case}: {about} is {shown} {unit}, against {limit_text(low, high)} {unit}.")
+    return marks
 
 
 def block_table(run, cases, misses):
@@ -252,12 +259,8 @@ def block_table(run, cases, misses):
                 text = " / ".join(f"{value:.4g}" for value in values[case][name])
                 if f"{bench} at {case}" in fallback:
                     text += " (no DC solution)"
-                for about, low, high, unit in limits:
-                    for value in values[case][name]:
-                        if not within(value, low, high):
-                            text += " (missed)"
-                            misses.append(f"{bench} at {case}: {about} is {value:.4g} {unit}, "
-                                          f"against {limit_text(low, high)} {unit}.")
+                text += judged(f"{bench} at {case}", [(value, f"{value:.4g}") for value in values[case][name]],
+                               limits, misses)
                 row.append(text)
             rows.append(row)
     misses += [f"{name}: the bench failed ({reason})." for name, reason in failed.items()]
