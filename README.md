@@ -71,8 +71,10 @@ servo's time constant (about 130 ms) outlasts the run.
 Runs outside CI keep their tables in doc/, each naming the commit it ran on: `make crossings`
 (doc/crossings.rst, on 2082263: every row met at the seven crossings of supply, temperature and
 passives, and the whole receiver at 100 Hz and 2 kHz), `make powerup` (doc/powerup.rst, an older
-design) and `make mismatch` (doc/mismatch.rst). What is still open is listed in `signoff/pending`,
-which `make test` prints.
+design) and `make mismatch` (doc/mismatch.rst, on faf9781: the untrimmed offset over 32 seeds lies
+between -12.0 and +10.1 mV, inside the plus or minus 31 mV of the trim, and the held code meets 2 mV
+at 100 Hz and 2 kHz at all 8 seeds, worst 0.854 mV). Anything still open is listed in
+`signoff/pending`, which `make test` prints; it holds no item now.
 
 ## Sign-off
 
