@@ -74,15 +74,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; each must end in PASS or OPEN
-# The eleven offset trims (3 corners and 8 seeds, about 13 CPU minutes each) are the longest runs.
-# With 12 jobs they share the 8 cores in one wave instead of running in two, one after the other;
-# each ngspice run still has one thread.
-SIGNOFF_JOBS ?= 12
 signoff: layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  mkdir -p build && git describe --always --dirty > build/signoff-$$(basename $$config .toml).commit; \
-	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config; \
+	  $(SIGNOFF) run $$config; \
 	done
 
 # doc/datasheet.rst and its plots from the last make signoff and make model runs; needs matplotlib

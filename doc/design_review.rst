@@ -81,8 +81,7 @@ every corner and CI does not.
        integrator and the damping unit are small units (their offset and noise never reach the
        output), which took a transient from 93 to 117 CPU seconds to 76 to 85. The model bench
        reads the filter's DC transfer from a staircase transient (32 CPU s, against 272 for a DC
-       sweep in gmin steps), and the sign-off runs 12 jobs so that the eleven offset trims, about 13
-       CPU minutes each, share the 8 cores in one wave.
+       sweep in gmin steps). CI still runs past 30 minutes (doc/failures.rst).
      - The CPU time of each run is printed as a figure by receiver and offset_trim
    * - R11 Full-scale linearity
      - stretch row linearity

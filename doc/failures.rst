@@ -376,15 +376,14 @@ CI over 30 minutes (open)
    against 447 to 555 s before the degenerated CMFB and the lifted servo sources, and on 8 cores
    they ran in two waves. Three changes were tried. The model bench's filter deck now uses a
    staircase transient (Filter DC sweep in gmin steps), which takes about 240 CPU s from each of the
-   six model runs. The sign-off runs 12 jobs, so the trims share the cores in one wave. A 100 us
-   step limit in the trim deck gave the same codes and figures and no saving (738 and 810 CPU s at
-   tt and ff_hot against 715 and 775), and trtol 14 set in the trim deck's control section left
-   XSPICE's override of 7 in place (the same 5267 iterations on a 20 ms piece); neither was kept.
-   The clean-clone CI of 93a58b1, with the first two, was still in its spec stage after 1779 s, its
-   eleven trims running side by side, so it too runs past 30 minutes: the trims' CPU time, not the
-   order they run in, sets the time. The trims' length is set by the logic's waits (six intervals of
-   64 cycles at 1 kHz) and by the untrimmed and final windows, which the rows need, so this stays
-   open.
+   six model runs. Running the sign-off with 12 jobs, so that the trims shared the cores in one
+   wave, made it slower. A 100 us step limit in the trim deck gave the same codes and figures and no
+   saving (738 and 810 CPU s at tt and ff_hot against 715 and 775), and trtol 14 set in the trim
+   deck's control section left XSPICE's override of 7 in place (the same 5267 iterations on a 20 ms
+   piece); neither was kept. In the clean-clone CI of 93a58b1, with both, the lockin spec stage took
+   2282 s against 1666, so the 12 jobs were taken out again: the trims' CPU time, not the order they
+   run in, sets the time. The trims' length is set by the logic's waits (six intervals of 64 cycles
+   at 1 kHz) and by the untrimmed and final windows, which the rows need, so this stays open.
 
 SPICE comments
 --------------

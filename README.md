@@ -108,7 +108,7 @@ make test    # pytest, then signoff run on every configuration in signoff/
 | `make crossings` | receiver and block benches at the crossings of the supply and temperature ranges | build/crossings, doc/crossings.rst |
 | `make powerup` | the receiver from a supply ramp with 0 and 10 uA of DC | build/powerup, doc/powerup.rst |
 | `make mismatch` | untrimmed offset over 32 seeds, trim and held code at 100 Hz to 2 kHz over 8 seeds | build/mismatch, doc/mismatch.rst |
-| `make test` | pytest, then `signoff run -j 12` on each configuration in signoff/ | build/signoff/lockin, build/signoff/core |
+| `make test` | pytest, then `signoff run` on each configuration in signoff/ | build/signoff/lockin, build/signoff/core |
 | `make datasheet` | doc/datasheet.rst and its plots from the last `make test` (or `make signoff`) and `make model` | doc/ |
 
 `make datasheet` needs matplotlib (`pip install matplotlib`). The `flow` target writes the flow's
