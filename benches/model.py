@@ -57,7 +57,7 @@ cw_mix_n mix_n 0 30f
 cw_vcm vcm 0 60f
 """
 
-CONTROL_HEAD = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+CONTROL_HEAD = decks.WRDATA_HEAD
 
 
 def filter_inputs(prefix="fd"):

@@ -57,7 +57,7 @@ def powerup_deck(sign, gain_code, dc_a, name):
     deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
              " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "op"]
+    control = [".control", *decks.WRDATA_HEAD, "op"]
     for node, expression in NODES.items():
         control += [f"let {node} = {expression}", f'echo "op {node} $&{node}"']
     control += ["save v(out_p) v(out_n) v(in_p) v(in_n) v(xreceiver.tia_p) v(xreceiver.tia_n)"
