@@ -3,8 +3,11 @@
 CONFIG := signoff/lockin.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# mismatch seeds are trimmed at tt and at these corners, where the DAC step is smallest and largest
+MISMATCH_CORNERS := ss_cold ff_hot
 
-.PHONY: typ corners trim flow review test pytest signoff layout crossings powerup mismatch model datasheet
+.PHONY: typ corners trim flow review test pytest signoff layout crossings powerup mismatch mismatch-tt mismatch-corners \
+	$(addprefix mismatch-,$(MISMATCH_CORNERS)) model datasheet recovery
 
 # whole receiver at typical: 1 kHz, 1 uA tone on 10 uA DC, 20 pF photodiode
 typ: layout
@@ -38,7 +41,7 @@ flow:
 # Runs that CI does not reach, each writing its table in doc/. A case that fails stays in the table
 # as failed, and the generator exits non-zero after writing a table with any miss or failure.
 CROSSINGS := corners/crossings.toml
-BLOCK_BENCHES := noise tia_loop servo_loop lpf_loop bias_startup
+BLOCK_BENCHES := noise tia_loop servo_loop lpf_loop bias_startup lpf_gain
 CI_CORNERS := tt,ss_cold,ff_hot
 TONES := tone_hz=100,2000
 # sim OUT ARGS: one signoff sim into build/OUT, with its summary and the commit it ran on beside it
@@ -57,11 +60,32 @@ powerup:
 	$(call sim,powerup/run,$(CONFIG) receiver_powerup --corner $(CI_CORNERS) -j 2)
 	$(PYTHON) doc/tables.py powerup
 
-# untrimmed offset over 32 seeds, and the trim over 8 seeds with its code held at 100 Hz to 2 kHz
-mismatch:
+# whole receiver through a DC step, an overload and a light pulse at the CI corners
+recovery:
+	$(call sim,recovery/run,$(CONFIG) recovery_dc_step recovery_overload recovery_pulse --corner $(CI_CORNERS) -j 3)
+	$(PYTHON) doc/tables.py recovery
+
+# untrimmed offset over 32 seeds, and the trim over 8 seeds with its code held at 100 Hz to 2 kHz;
+# then the same at the corners of the smallest and largest DAC step
+mismatch: mismatch-tt mismatch-corners
+
+mismatch-tt:
 	$(call sim,mismatch/untrimmed,$(CONFIG) offset_untrimmed --corner tt --samples 32 -j 4)
 	$(call sim,mismatch/held,$(CONFIG) offset_held --corner tt --samples 8 -j 8)
 	$(PYTHON) doc/tables.py mismatch
+
+# At ss_cold and ff_hot the trim runs on seeds 1 to 8, the three largest untrimmed offsets and the
+# seed nearest half a DAC step, which doc/tables.py picks from the untrimmed runs and the step.
+# Seeds not picked end at once (offset_held.py reads OFFSET_SEEDS).
+mismatch-corners: $(addprefix mismatch-,$(MISMATCH_CORNERS))
+	$(call sim,mismatch/step_tt,$(CONFIG) lpf_gain --corner tt)
+	$(PYTHON) doc/tables.py mismatch-corners
+
+$(addprefix mismatch-,$(MISMATCH_CORNERS)): mismatch-%:
+	$(call sim,mismatch/untrimmed_$*,$(CONFIG) offset_untrimmed --corner $* --samples 32 -j 4)
+	$(call sim,mismatch/step_$*,$(CONFIG) lpf_gain --corner $*)
+	seeds=$$($(PYTHON) doc/tables.py seeds $*) && echo "trimmed seeds at $*: $$seeds" && \
+	  export OFFSET_SEEDS=$$seeds && $(call sim,mismatch/held_$*,$(CONFIG) offset_held --corner $* --samples 32 -j 8)
 
 # error-and-noise model at the CI corners, with the transistor runs that its records are checked
 # against (5 uA, 100 Hz and the other end of the temperature range); make datasheet reads it

@@ -38,7 +38,7 @@ xmixer vdd 0 vdd tia_p tia_n mix_p mix_n mixer
 * filter at DAC code 16, as after reset
 rdac_lo 0 dac_lo 1k
 rdac4 vdd dac4 1k
-xlpf vdd 0 mix_p mix_n out_p out_n vcm ib_lpf dac_lo dac_lo dac_lo dac_lo dac4 dac_lo lpf
+xlpf vdd 0 mix_p mix_n out_p out_n mid_p mid_n mid_p mid_n out_p out_n vcm ib_lpf dac_lo dac_lo dac_lo dac_lo dac4 dac_lo lpf
 
 * wire loads as in the receiver
 cw_tia_p tia_p 0 40f

@@ -31,7 +31,7 @@ rd3 d3 dac3 1k
 rd4 d4 dac4 1k
 rdh dh dac_half 1k
 
-xdut vdd 0 in_p in_n out_p out_n vcm ib dac0 dac1 dac2 dac3 dac4 dac_half lpf
+xdut vdd 0 in_p in_n out_p out_n mid_p mid_n mid_p mid_n out_p out_n vcm ib dac0 dac1 dac2 dac3 dac4 dac_half lpf
 
 * comparator input
 cload_p out_p 0 0.5p

@@ -46,7 +46,7 @@ xcore vdd 0 in_p in_n tia_p tia_n tia_p tia_n tia_p tia_n vcm ib_tia ib_servo
 * mixer with the straight path on, filter at its centre code
 rref_hold vdd ref 1k
 xmixer vdd 0 ref tia_p tia_n mix_p mix_n mixer
-xlpf vdd 0 mix_p mix_n out_p out_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf
+xlpf vdd 0 mix_p mix_n out_p out_n mid_p mid_n mid_p mid_n out_p out_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf
 * comparator tail diodes on ib_cmp
 xdcmp1 ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdcmp2 ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -193,7 +193,7 @@ def filter_deck(sign):
     deck += f"vst stair 0 pwl({staircase()})\n"
     deck += "ediff_p fin_pd vcm vdiff 0 0.5\nediff_n fin_nd vcm vdiff 0 -0.5\n"
     deck += "rfin_p fin_pd fin_p 10k\nrfin_n fin_nd fin_n 10k\n"
-    deck += ("xlpf vdd 0 fin_p fin_n fout_p fout_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
+    deck += ("xlpf vdd 0 fin_p fin_n fout_p fout_n fmid_p fmid_n fmid_p fmid_n fout_p fout_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
              "cload_p fout_p 0 6p\ncload_n fout_n 0 6p\n")
     deck += filter_inputs()
     stop = (FILTER_LEVELS + 1) * FILTER_HOLD_S
@@ -226,7 +226,7 @@ def mixer_deck(sign):
     deck += decks.reference_clock(REF_HZ)
     deck += "iprobe 0 mix_p dc 0 ac 1\n"
     deck += "xmixer vdd 0 ref tia_p tia_n mix_p mix_n mixer\n"
-    deck += "xlpf vdd 0 mix_p mix_n out_p out_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
+    deck += "xlpf vdd 0 mix_p mix_n out_p out_n mid_p mid_n mid_p mid_n out_p out_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
     deck += filter_inputs()
     deck += "cw_mix_p mix_p 0 30f\ncw_mix_n mix_n 0 30f\n"
     step = period / 1000

@@ -51,7 +51,7 @@ let bias2 = 0
 foreach dev xmn1a.msky130_fd_pr__nfet_01v8 xmn1b.msky130_fd_pr__nfet_01v8 xmn1c.msky130_fd_pr__nfet_01v8 xmn1d.msky130_fd_pr__nfet_01v8 xmn2a.msky130_fd_pr__nfet_01v8 xmn2b.msky130_fd_pr__nfet_01v8 xmn2c.msky130_fd_pr__nfet_01v8 xmn2d.msky130_fd_pr__nfet_01v8 xmp3a.msky130_fd_pr__pfet_01v8 xmp3b.msky130_fd_pr__pfet_01v8 xmp3c.msky130_fd_pr__pfet_01v8 xmp3d.msky130_fd_pr__pfet_01v8 xmp4a.msky130_fd_pr__pfet_01v8 xmp4b.msky130_fd_pr__pfet_01v8 xmp4c.msky130_fd_pr__pfet_01v8 xmp4d.msky130_fd_pr__pfet_01v8 xms2.msky130_fd_pr__nfet_01v8 xms3.msky130_fd_pr__nfet_01v8
   let bias2 = bias2 + onoise.m.xbias.$dev
 end
-foreach dev xms1a.msky130_fd_pr__pfet_01v8 xms1b.msky130_fd_pr__pfet_01v8 xms1c.msky130_fd_pr__pfet_01v8 xms1d.msky130_fd_pr__pfet_01v8 xmtia1.msky130_fd_pr__pfet_01v8 xmtia2.msky130_fd_pr__pfet_01v8 xmtia3.msky130_fd_pr__pfet_01v8 xmtia4.msky130_fd_pr__pfet_01v8 xmtia5.msky130_fd_pr__pfet_01v8 xmservo1.msky130_fd_pr__pfet_01v8 xmservo2.msky130_fd_pr__pfet_01v8 xmservo3.msky130_fd_pr__pfet_01v8 xmservo4.msky130_fd_pr__pfet_01v8 xmservo5.msky130_fd_pr__pfet_01v8 xmlpf.msky130_fd_pr__pfet_01v8 xmcmp.msky130_fd_pr__pfet_01v8
+foreach dev xms1a.msky130_fd_pr__pfet_01v8 xms1b.msky130_fd_pr__pfet_01v8 xms1c.msky130_fd_pr__pfet_01v8 xms1d.msky130_fd_pr__pfet_01v8 xmtia1.msky130_fd_pr__pfet_01v8 xmtia2.msky130_fd_pr__pfet_01v8 xmtia3.msky130_fd_pr__pfet_01v8 xmtia4.msky130_fd_pr__pfet_01v8 xmtia5.msky130_fd_pr__pfet_01v8 xmservo1.msky130_fd_pr__pfet_01v8 xmservo2.msky130_fd_pr__pfet_01v8 xmservo3.msky130_fd_pr__pfet_01v8 xmservo4.msky130_fd_pr__pfet_01v8 xmservo5.msky130_fd_pr__pfet_01v8 xmlpf1.msky130_fd_pr__pfet_01v8 xmlpf2.msky130_fd_pr__pfet_01v8 xmlpf3.msky130_fd_pr__pfet_01v8 xmlpf4.msky130_fd_pr__pfet_01v8 xmcmp.msky130_fd_pr__pfet_01v8
   let bias2 = bias2 + onoise.m.xbias.$dev
 end
 foreach dev xrs.rbody xrs.rhead xrt1.rbody xrt1.rhead xrt2.rbody xrt2.rhead xrt3.rbody xrt3.rhead xrt4.rbody xrt4.rhead xrb1.rbody xrb1.rhead xrb2.rbody xrb2.rhead xrb3.rbody xrb3.rhead xrb4.rbody xrb4.rhead

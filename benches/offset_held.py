@@ -2,6 +2,7 @@
 """Held-code offset of the whole receiver: a static offset code, modulation off, 10 uA of DC."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -42,7 +43,7 @@ def powerup_deck(sign, gain_code, code, ref_hz):
 def held_deck(sign, gain_code, code, ref_hz, name, hints=None):
     deck = held_part(sign, gain_code, code, ref_hz, f"* held offset code {code} at {ref_hz:g} Hz")
     if hints is None:
-        deck += ".nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xreceiver.xlpf.mid_p)={vdd/2} v(xreceiver.xlpf.mid_n)={vdd/2}\n"
+        deck += ".nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xreceiver.mid_p)={vdd/2} v(xreceiver.mid_n)={vdd/2}\n"
     else:
         deck += hints
 
@@ -97,12 +98,27 @@ def held(sign):
     print(f"held_offset_mv = {max(abs(offsets[100.0]), abs(offsets[2000.0])) * 1e3:.3f}")
 
 
+def chosen(seed):
+    """Whether this sample is one of the seeds that make mismatch picked (OFFSET_SEEDS, commas
+    between them); with no list every sample runs."""
+    picked = os.environ.get("OFFSET_SEEDS", "").strip()
+    if not picked:
+        return True
+    try:
+        return int(seed) in {int(word) for word in picked.split(",")}
+    except ValueError:
+        raise decks.BenchError(f"unreadable seed list '{picked}' or seed '{seed}'") from None
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--untrimmed", action="store_true",
                         help=f"code {UNTRIMMED_CODE} at 1 kHz with no trim, instead of the trim and its held code")
     arguments = parser.parse_args()
     sign = decks.Sign.from_environment()
+    if not chosen(os.environ.get("SIGNOFF_SEED", "")):
+        print("seed_chosen = 0")
+        return
     if arguments.untrimmed:
         untrimmed(sign)
     else:

@@ -78,7 +78,7 @@ def static_deck(sign, gain_code):
     deck = receiver_part(sign, "* offset trim: operating point with static logic outputs", gain_code)
     deck += "vhalf half_drive 0 0\n" + "".join(f"vc{bit} c{bit}_drive 0 0\n" for bit in range(5))
     # the filter's nodes start at vcm, which true gmin stepping needs for some draws
-    deck += ".nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xreceiver.xlpf.mid_p)={vdd/2} v(xreceiver.xlpf.mid_n)={vdd/2}\n"
+    deck += ".nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xreceiver.mid_p)={vdd/2} v(xreceiver.mid_n)={vdd/2}\n"
     deck += "\n".join([".control", "op", "print all", ".endc", ".end", ""])
     return deck
 
@@ -142,7 +142,7 @@ def nodesets(values):
     """.nodeset lines for every node voltage, held nodes and internal device nodes left out."""
     lines = [f".nodeset v({name})={value:.9g}" for name, value in values.items()
              if "#" not in name and name not in HELD_NODES and not name.endswith("_drive")]
-    if not any("xreceiver.xlpf.mid_p" in line for line in lines):
+    if not any("xreceiver.mid_p" in line for line in lines):
         raise decks.BenchError("static state: no filter node")
     return "".join(line + "\n" for line in lines)
 

@@ -44,7 +44,7 @@ def filter_deck(sign):
     deck += "xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n"
     deck += "ediff_p fin_pd vcm vdiff 0 0.5\nediff_n fin_nd vcm vdiff 0 -0.5\nvdiff vdiff 0 0.05\n"
     deck += "rfin_p fin_pd fin_p 10k\nrfin_n fin_nd fin_n 10k\n"
-    deck += ("xlpf vdd 0 fin_p fin_n fout_p fout_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
+    deck += ("xlpf vdd 0 fin_p fin_n fout_p fout_n fmid_p fmid_n fmid_p fmid_n fout_p fout_n vcm ib_lpf fd0 fd1 fd2 fd3 fd4 fd_half lpf\n"
              "cload_p fout_p 0 6p\ncload_n fout_n 0 6p\n")
     deck += decks.code_sources("fd", 16, [f"fd{bit}" for bit in range(5)])
     deck += decks.logic_source("fdh", "fd_half", 0)

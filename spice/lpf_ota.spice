@@ -253,28 +253,122 @@ cw_cmfb cmfb vss 20f
 .ends lpf_ota_small
 
 
-* Filter bias from ib_lpf (1 uA into the NMOS diode at vbn)
+* Filter bias from ib_lpf (4 uA into the NMOS diode at vbn)
+* At 50 nA to 1 uA a branch, the tail, CMFB and cascode gates needed 100 to 300 us to settle within 2%
+* after power-up, and the filter's common-mode start-up knocked the cascode gates out again. The
+* branches now run 0.5 to 4 uA. The vbn, vbp and vbpc branches repeat the earlier units at their
+* density, so those gates have not moved. The vbnc branch has wider units and sits 1 to 4 mV higher.
 .subckt lpf_bias vdd vss vbn vbp vbnc vbpc
 
 * NMOS reference
-xmb1_1 b11 vbn vss vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58 $ takes ib_lpf, same L and density as the tails
-xmb1_2 vbn vbn b11 vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xmb1a_1 b1a vbn vss vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58 $ four of the former 1 uA stack, same L and density as the tails
+xmb1a_2 vbn vbn b1a vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xmb1b_1 b1b vbn vss vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xmb1b_2 vbn vbn b1b vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xmb1c_1 b1c vbn vss vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xmb1c_2 vbn vbn b1c vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xmb1d_1 b1d vbn vss vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xmb1d_2 vbn vbn b1d vss sky130_fd_pr__nfet_01v8 w=67 l=20 ad=19.43 as=19.43 pd=134.58 ps=134.58
 
-* PMOS reference, 0.2 uA
-xmb3_1 b31 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38 $ 1/5 of the reference
-xmb3_2 vbp vbn b31 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
-xmb5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ CMFB tails copy half of it
+* PMOS reference, 2 uA
+xmb3_0_1 b30 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38 $ ten of the former 0.2 uA sink, 1/20 of the reference each
+xmb3_0_2 vbp vbn b30 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_1_1 b31 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_1_2 vbp vbn b31 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_2_1 b32 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_2_2 vbp vbn b32 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_3_1 b33 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_3_2 vbp vbn b33 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_4_1 b34 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_4_2 vbp vbn b34 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_5_1 b35 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_5_2 vbp vbn b35 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_6_1 b36 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_6_2 vbp vbn b36 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_7_1 b37 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_7_2 vbp vbn b37 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_8_1 b38 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_8_2 vbp vbn b38 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_9_1 b39 vbn vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb3_9_2 vbp vbn b39 vss sky130_fd_pr__nfet_01v8 w=13.4 l=20 ad=3.886 as=3.886 pd=27.38 ps=27.38
+xmb5_0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ ten of the former diode, the CMFB tails copy 0.28 of one
+xmb5_1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb5_2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb5_3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb5_4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb5_5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb5_6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb5_7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb5_8 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb5_9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* NMOS cascode gate
-xmb6 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 50 nA
-xmb7_1 b71 vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 0.5/40 leaves the long sinks about 0.27 V
-xmb7_2 vbnc vbnc b71 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* NMOS cascode gate, 2 uA
+xmb6_0 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ the vbp unit, about 0.2 uA each
+xmb6_1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb6_2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb6_3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb6_4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb6_5 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb6_6 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb6_7 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb6_8 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb6_9 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmb7_0_1 b70 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/40, seventeen stacks put vbnc 1 to 4 mV above the former 0.5/40 diode at tt, ss_cold and ff_hot
+xmb7_0_2 vbnc vbnc b70 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_1_1 b71 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_1_2 vbnc vbnc b71 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_2_1 b72 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_2_2 vbnc vbnc b72 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_3_1 b73 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_3_2 vbnc vbnc b73 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_4_1 b74 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_4_2 vbnc vbnc b74 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_5_1 b75 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_5_2 vbnc vbnc b75 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_6_1 b76 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_6_2 vbnc vbnc b76 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_7_1 b77 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_7_2 vbnc vbnc b77 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_8_1 b78 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_8_2 vbnc vbnc b78 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_9_1 b79 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_9_2 vbnc vbnc b79 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_10_1 b710 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_10_2 vbnc vbnc b710 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_11_1 b711 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_11_2 vbnc vbnc b711 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_12_1 b712 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_12_2 vbnc vbnc b712 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_13_1 b713 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_13_2 vbnc vbnc b713 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_14_1 b714 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_14_2 vbnc vbnc b714 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_15_1 b715 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_15_2 vbnc vbnc b715 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_16_1 b716 vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7_16_2 vbnc vbnc b716 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS cascode gate
-xmb8_1 b81 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ 0.1 uA
-xmb8_2 vbpc vbn b81 vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
-xmb10_1 b101 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 0.5/40 leaves the output sources about 0.35 V
-xmb10_2 vbpc vbpc b101 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* PMOS cascode gate, 0.5 uA
+xmb8_0_1 b80 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ five of the former 0.1 uA sink
+xmb8_0_2 vbpc vbn b80 vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb8_1_1 b81 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb8_1_2 vbpc vbn b81 vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb8_2_1 b82 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb8_2_2 vbpc vbn b82 vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb8_3_1 b83 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb8_3_2 vbpc vbn b83 vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb8_4_1 b84 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb8_4_2 vbpc vbn b84 vss sky130_fd_pr__nfet_01v8 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmb10_0_1 b100 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ five of the former diode, W/L 0.5/40 leaves the output sources about 0.35 V
+xmb10_0_2 vbpc vbpc b100 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb10_1_1 b101 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb10_1_2 vbpc vbpc b101 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb10_2_1 b102 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb10_2_2 vbpc vbpc b102 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb10_3_1 b103 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb10_3_2 vbpc vbpc b103 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb10_4_1 b104 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb10_4_2 vbpc vbpc b104 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * estimated wire loads
 cw_vbn vbn vss 80f

@@ -13,7 +13,8 @@ xcore vdd vss in_p in_n tia_p tia_n tia_p tia_n tia_p tia_n vcm ib_tia ib_servo
 
 xmixer vdd vss ref tia_p tia_n mix_p mix_n mixer
 
-xlpf vdd vss mix_p mix_n out_p out_n vcm ib_lpf dac0 dac1 dac2 dac3 dac4 dac_half lpf
+* the filter's CMFB sense ports are joined to mid and out
+xlpf vdd vss mix_p mix_n out_p out_n mid_p mid_n mid_p mid_n out_p out_n vcm ib_lpf dac0 dac1 dac2 dac3 dac4 dac_half lpf
 
 * the comparator is clocked only while a trim searches (dac_half high)
 xcomparator vdd vss out_p out_n ref dac_half ib_cmp cmp_out comparator
