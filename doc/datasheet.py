@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Receiver datasheet from the sign-off runs and the model records in build/."""
+"""Receiver datasheet from the sign-off runs, the model records and the runs outside CI in build/."""
 
 import argparse
 import csv
@@ -7,6 +7,7 @@ import json
 import math
 import os
 import re
+import statistics
 import sys
 import textwrap
 import tomllib
@@ -14,6 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import tables  # noqa: E402
 from tables import wrap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,6 +76,13 @@ IMAGES = {
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# make targets outside CI whose runs the datasheet reads
+OUTSIDE_CI = ["mismatch", "recovery", "powerup"]
+HELD_FIGURES = [("trimmed_signed_mv", "trim deck"), ("held_100hz_mv", "held at 100 Hz"),
+                ("held_1000hz_mv", "held at 1 kHz"), ("held_2000hz_mv", "held at 2 kHz")]
+STARTUP_FIGURE = re.compile(r"^t_(\w+)_us$")
+PULSE_FIGURE = "recovery_pulse.pulse_recovery_ms"
 
 
 class DatasheetError(Exception):
@@ -148,7 +157,8 @@ class Configuration:
         self.limits = {}
         for include in [includes] if isinstance(includes, str) else includes:
             self.limits.update(read_toml(root / include, "the included limits"))
-        self.rows = self.limits.get("spec", [])
+        # signoff judges the configuration's own rows with the locked ones
+        self.rows = self.limits.get("spec", []) + self.config.get("spec", [])
         self.corners = [corner["name"] for corner in self.limits.get("corner", [])]
         self.benches = {bench["name"]: bench for bench in self.config.get("bench", [])}
 
@@ -486,6 +496,239 @@ def model_section(commit, records, plots):
     return text
 
 
+# Runs outside CI
+
+def outside_run(folder, bench, what):
+    """A run of a make target with its commit file; tables.Run would take a missing commit as 'unknown'."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DatasheetError(f"{what} is missing: {folder}")
+    commit = need(folder.with_suffix(".commit"), f"the commit of {what}")
+    if not commit.read_text().strip():
+        raise DatasheetError(f"{commit} is empty")
+    return tables.Run(folder, bench)
+
+
+def case_figures(run, case, names):
+    folder = run.folder / "spec" / run.bench / case
+    if not folder.is_dir():
+        raise DatasheetError(f"the {run.bench} case {case} is missing: {folder}")
+    if not any((folder / name).is_file() for name in ("command.log", "run.log")):
+        raise DatasheetError(f"the log of {run.bench} at {case} is missing: {folder}")
+    failure = run.failure(case)
+    if failure:
+        raise DatasheetError(f"{run.bench} at {case} failed ({failure}): {folder}")
+    found = run.figures(case)
+    absent = [name for name in names if name not in found]
+    if absent:
+        raise DatasheetError(f"{folder}: the log has no {', '.join(absent)}")
+    return found
+
+
+def made_by(command, runs):
+    """'``make X`` on commit C', with the folders of each commit when the runs differ."""
+    folders = {}
+    for run in runs:
+        folders.setdefault(run.commit, []).append(run.folder.name)
+    if len(folders) == 1:
+        return f"``{command}`` on commit {next(iter(folders))}"
+    return f"``{command}`` on commits " + "; ".join(
+        f"{commit} ({', '.join(names)})" for commit, names in folders.items())
+
+
+def row_named(config, name):
+    row = next((row for row in config.rows if row["name"] == name), None)
+    if row is None:
+        raise DatasheetError(f"the configuration {config.path} has no row {name}")
+    return row
+
+
+def left_out(title, command):
+    return (heading(title, "-") + f"The runs of ``{command}`` were left out of this build, so this section is "
+            "missing. This is not a datasheet to release.\n\n")
+
+
+def dac_step(run, corner):
+    try:
+        return tables.dac_step(run, corner)
+    except ValueError as error:
+        raise DatasheetError(f"{error} ({run.folder / 'spec' / run.bench / corner})") from None
+
+
+def trimmed_corner(folder, corner, limit):
+    """One corner's row of the mismatch table, and its three runs."""
+    untrimmed = outside_run(folder / f"untrimmed_{corner}", "offset_untrimmed", f"the untrimmed runs at {corner}")
+    step_run = outside_run(folder / f"step_{corner}", "lpf_gain", f"the DAC step at {corner}")
+    held = outside_run(folder / f"held_{corner}", "offset_held", f"the trims at {corner}")
+
+    cases = untrimmed.cases()
+    if not cases:
+        raise DatasheetError(f"{untrimmed.folder}: no untrimmed seed ran")
+    offsets = tables.untrimmed_offsets(untrimmed)
+    for case in cases:
+        if tables.sample_number(case) not in offsets:
+            case_figures(untrimmed, case, ["untrimmed_mv"])
+    step, _ = dac_step(step_run, corner)
+    try:
+        picked, _ = tables.picked_seeds(offsets, step)
+    except ValueError as error:
+        raise DatasheetError(f"{untrimmed.folder}: {error}") from None
+
+    # seeds that make mismatch did not pick print seed_chosen = 0 and nothing else
+    names = [name for name, _ in HELD_FIGURES]
+    trimmed = {}
+    for seed in picked:
+        case = f"{corner}_sample_{seed}"
+        if held.figures(case).get("seed_chosen") == 0:
+            raise DatasheetError(f"seed {seed} was picked at {corner} but not trimmed (seed_chosen = 0): "
+                                 f"{held.folder / 'spec' / held.bench / case}")
+        trimmed[seed] = case_figures(held, case, names)
+    for case in held.cases():
+        seed = tables.sample_number(case)
+        if seed not in trimmed and held.figures(case).get("seed_chosen") != 0:
+            trimmed[seed] = case_figures(held, case, names)
+
+    value, seed, label = max(((found[name], seed, label) for seed, found in sorted(trimmed.items())
+                              for name, label in HELD_FIGURES), key=lambda item: abs(item[0]))
+    values = list(offsets.values())
+    row = [corner, f"{step:.3f}", f"{min(values):.2f} to {max(values):.2f}", f"{statistics.stdev(values):.2f}",
+           f"{len(values)}", f"{len(trimmed)}", f"{value:.3f}", f"seed {seed}, {label}",
+           "met" if abs(value) <= limit else "missed"]
+    return row, [untrimmed, step_run, held]
+
+
+def mismatch_section(build, receiver):
+    folder = build / "mismatch"
+    row = row_named(receiver, "offset_mismatch")
+    limit = row["max"]
+    rows, runs = [], []
+    for corner in tables.MISMATCH_CORNERS:
+        found, corner_runs = trimmed_corner(folder, corner, limit)
+        rows.append(found)
+        runs += corner_runs
+    step_tt = outside_run(folder / "step_tt", "lpf_gain", "the DAC step at tt")
+    runs.append(step_tt)
+    tt_step, _ = dac_step(step_tt, "tt")
+    values = receiver.values[row["name"]]
+    if not values:
+        raise DatasheetError(f"the {receiver.name} sign-off has no value of {row['name']}")
+    where, worst_tt = worst(values, row.get("min"), row.get("max"))
+
+    text = heading("Trimmed offset at the slow and fast corners", "-")
+    text += ("The offset DAC step is smallest at ss_cold and largest at ff_hot, so we trim mismatch seeds at "
+             "both corners as well as at tt. Every seed first runs untrimmed at offset code 16 with the "
+             "modulation off and 10 uA of DC. The trim then runs on seeds 1 to 8, the three largest untrimmed "
+             "offsets and the seed nearest half a DAC step from a code, and its final code is held in "
+             "separate runs with the reference at 100 Hz, 1 kHz and 2 kHz. The worst trimmed offset is the "
+             "largest of the trim deck's own result and the three held runs over the trimmed seeds, and it is "
+             f"judged against the specification's {limit:g} {row.get('unit', 'mV')}. "
+             f"The runs were made by {made_by('make mismatch', runs)}.\n\n")
+    text += table(["Corner", "DAC step (mV)", "Untrimmed (mV)", "Untrimmed sigma (mV)", "Seeds", "Trimmed",
+                   "Worst trimmed (mV)", "Where", f"{limit:g} mV"], rows)
+    text += (f"\nFor comparison, the sign-off's row {row['name']} trims {len(values)} mismatch samples at tt, "
+             f"and its worst trimmed offset is {number(worst_tt)} {row.get('unit', 'mV')} ({where}, "
+             f"{receiver.name} on commit {receiver.commit}). ``make mismatch`` measured the DAC step at tt as "
+             f"{tt_step:.3f} mV.\n\n")
+    return text
+
+
+def slowest(times):
+    """The node that settles last; the first one wins a tie."""
+    return max(times, key=lambda node: times[node])
+
+
+def startup_section(receiver):
+    row = next((row for row in receiver.rows if row["figure"] == "bias_startup.t_us"), None)
+    if row is None:
+        raise DatasheetError(f"the configuration {receiver.path} has no row on bias_startup.t_us")
+    run = tables.Run(receiver.run, "bias_startup")
+    times, judged = {}, {}
+    for corner in receiver.corners:
+        path = need(run.folder / "spec" / "bias_startup" / corner / "run.log", f"the bias_startup log at {corner}")
+        found = tables.figures(path.read_text())
+        times[corner] = {match.group(1): value for name, value in found.items()
+                         if (match := STARTUP_FIGURE.match(name))}
+        if not times[corner] or "t_us" not in found:
+            raise DatasheetError(f"{path}: the log has no t_us or no t_*_us figure")
+        judged[corner] = found["t_us"]
+    nodes = list(dict.fromkeys(node for corner in receiver.corners for node in times[corner]))
+    for corner in receiver.corners:
+        absent = [node for node in nodes if node not in times[corner]]
+        if absent:
+            raise DatasheetError(f"the bias_startup log at {corner} has no "
+                                 + ", ".join(f"t_{node}_us" for node in absent))
+
+    last = {corner: slowest(times[corner]) for corner in receiver.corners}
+    rows = [[node] + [f"{times[corner][node]:.1f}" + (" (slowest)" if last[corner] == node else "")
+                      for corner in receiver.corners] for node in nodes]
+    rows.append(["t_us, judged"] + [f"{judged[corner]:.1f}" for corner in receiver.corners])
+    text = heading("Bias start-up", "-")
+    text += ("The bench bias_startup ramps the supply and starts the bias block into its real loads, the "
+             "core, the filter and the comparator. It prints a start-up time for each bias current and bias "
+             f"node that it watches, and the row {row['name']} judges the slowest of them (t_us) against "
+             f"{limit_text(row.get('min'), row.get('max'))} {row.get('unit', 'us')}. The times below come "
+             f"from the sign-off run ({receiver.name} on commit {receiver.commit}).\n\n")
+    text += table(["Node"] + [f"{corner} (us)" for corner in receiver.corners], rows)
+    return text + "\n"
+
+
+def recovery_section(build, receiver):
+    run = outside_run(build / "recovery" / "run", "", "the make recovery run")
+    row = next((row for row in receiver.config.get("spec", []) if row["figure"] == PULSE_FIGURE), None)
+    if row is None:
+        raise DatasheetError(f"{receiver.path} has no row on {PULSE_FIGURE}")
+    limit = row["max"]
+    pulse_bench = PULSE_FIGURE.split(".")[0]
+    rows = []
+    for case, label in tables.RECOVERY_CASES:
+        bench = tables.Run(run.folder, f"recovery_{case}")
+        cells = []
+        for corner in receiver.corners:
+            value = case_figures(bench, corner, [f"{case}_recovery_ms"])[f"{case}_recovery_ms"]
+            missed = bench.bench == pulse_bench and value > limit
+            cells.append(f"{value:.1f}" + (" (missed)" if missed else ""))
+        rows.append([label] + cells + [f"{row['name']}, at most {limit:g}" if bench.bench == pulse_bench else "none"])
+
+    text = heading("Overload recovery", "-")
+    text += ("The whole receiver starts in its working state with a 1 uA tone and is then disturbed three "
+             "ways: a DC step from 0 to 10 uA, an overload of 40 uA for 20 ms, and a 100 uA light pulse of "
+             "50 us, the last two on 10 uA of DC. The recovery time runs from the end of the disturbance to "
+             "the moment the output is back within 1% of full scale (5 mV) of its settled value, so 0 means "
+             "that the output never left that band. Only the pulse is a row in CI "
+             f"({row['name']} in {receiver.path.relative_to(receiver.root)}, at most {limit:g} "
+             f"{row.get('unit', 'ms')} at every corner). The other two cases run only in ``make recovery`` "
+             "and have no limit. "
+             f"The runs were made by {made_by('make recovery', [run])}.\n\n")
+    text += table(["Case", *(f"{corner} (ms)" for corner in receiver.corners), "CI row"], rows)
+    return text + "\n"
+
+
+def powerup_section(build, receiver):
+    run = outside_run(build / "powerup" / "run", "receiver_powerup", "the make powerup run")
+    rows, notes = [], []
+    for corner in receiver.corners:
+        found = case_figures(run, corner, ["dc0_out_settle_ms", "dc10_out_settle_ms", "powerup_failures"])
+        rows.append([corner, f"{found['dc0_out_settle_ms']:.0f}", f"{found['dc10_out_settle_ms']:.0f}",
+                     f"{found['powerup_failures']:.0f}"])
+        if found["powerup_failures"]:
+            reasons = [line.strip() for line in run.log(corner).splitlines() if line.startswith(("dc0:", "dc10:"))]
+            notes.append(f"{corner}: " + ("; ".join(reasons) if reasons else "the log gives no reason") + ".")
+
+    text = heading("Power-up", "-")
+    text += ("The supply of the whole receiver ramps from 0 V in 10 us while the photodiode already carries "
+             "its DC (none, or 10 uA) and a 1 uA tone at 1 kHz, with the gain code and offset code 16 "
+             "following the supply. The settling time is the end of the 1 ms reference period from which "
+             "every period mean of the output lies within 1% of its final value, the mean over the last "
+             "40 ms of a 400 ms run. The bench also checks that the output holds its final value and that "
+             "the common modes and bias nodes end within 5 mV of their operating point, and counts the "
+             "checks that failed. The runs were made by "
+             f"{made_by('make powerup', [run])}, which also writes doc/powerup.rst with every node.\n\n")
+    text += table(["Corner", "Settling, 0 uA DC (ms)", "Settling, 10 uA DC (ms)", "Checks failed"], rows)
+    if notes:
+        text += "\nFailed checks:\n\n" + "".join(f"- {note}\n" for note in notes)
+    return text + "\n"
+
+
 # Document
 
 def heading(text, mark):
@@ -575,12 +818,14 @@ def layout_section(out, configs):
     return text
 
 
-def document(root, build, out, model=True, plots=True):
+def document(root, build, out, model=True, plots=True, without=()):
     """The datasheet's text, and the model records that its plots are drawn from."""
     configs = configurations(root, build)
     pending = read_pending(root / "signoff" / "pending")
     receiver = configs[0]
-    sources = "the sign-off runs and the model records" if model else "the sign-off runs"
+    sources = ["the sign-off runs"] + ["the model records"] * model
+    sources += [f"make {name}" for name in OUTSIDE_CI if name not in without]
+    sources = ", ".join(sources[:-1]) + " and " + sources[-1] if len(sources) > 1 else sources[0]
     text = (f".. Generated by python3 doc/datasheet.py from {sources} in build/. Do not edit this file. "
             "Edit doc/datasheet.py and run make datasheet.\n\n")
     text += heading("Lock-in receiver", "=")
@@ -618,6 +863,20 @@ def document(root, build, out, model=True, plots=True):
              "mismatch samples, and a row with no limit gives its range. A row that is not measured or is "
              "still open is listed below its table with the reason.\n\n")
     text += results(configs, pending)
+
+    if "mismatch" in without:
+        text += left_out("Trimmed offset at the slow and fast corners", "make mismatch")
+    else:
+        text += mismatch_section(build, receiver)
+    text += startup_section(receiver)
+    if "powerup" in without:
+        text += left_out("Power-up", "make powerup")
+    else:
+        text += powerup_section(build, receiver)
+    if "recovery" in without:
+        text += left_out("Overload recovery", "make recovery")
+    else:
+        text += recovery_section(build, receiver)
 
     records = {}
     if model:
@@ -699,12 +958,14 @@ def main(arguments=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.rst")
     parser.add_argument("--no-plots", action="store_true")
     parser.add_argument("--no-model", action="store_true", help="leave the model out, while its records are missing")
+    parser.add_argument("--without", action="append", choices=OUTSIDE_CI, default=[], metavar="NAME",
+                        help=f"leave out the runs of make NAME ({', '.join(OUTSIDE_CI)}); repeatable")
     options = parser.parse_args(arguments)
     out = options.out.resolve()
     plots = not options.no_plots and not options.no_model
     try:
         text, records = document(options.root.resolve(), options.build.resolve(), out,
-                                 model=not options.no_model, plots=plots)
+                                 model=not options.no_model, plots=plots, without=options.without)
         if plots:
             out.parent.mkdir(parents=True, exist_ok=True)
             draw_plots(records, out.parent)
@@ -713,7 +974,8 @@ def main(arguments=None):
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(wrap(text))
-    print(f"wrote {out}" + (" without the model records" if options.no_model else ""))
+    left = ["the model records"] * options.no_model + [f"make {name}" for name in dict.fromkeys(options.without)]
+    print(f"wrote {out}" + (f" without {', '.join(left)}" if left else ""))
     return 0
 
 

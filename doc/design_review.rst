@@ -171,3 +171,58 @@ findings followed.
      - servo_loop runs 0 and 10 uA and judges the higher corner and the lower margin.
      - servo_loop prints corner_0ua_hz and corner_10ua_hz
 
+
+Review of the drawn receiver
+----------------------------
+
+The sign-off runs of the drawn receiver met every row, and a review of its netlists, benches and
+layout script looked for proofs that never move the part they judge. The findings keep the names
+R16 to R22 of that review; R17, R19 and R23 are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 30 30 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16 Trim never moves at the corners
+     - offset unproven where the step is largest
+     - At ss_cold and ff_hot the untrimmed offset is tens of microvolts, so the search keeps code 16.
+       The DAC step followed the bias, 1.47 mV at ss_cold and 2.83 mV at ff_hot, so half a step
+       alone was 1.41 mV at ff_hot.
+     - About three quarters of the DAC reference is VGS over res_high_po, which falls where the bias
+       rises. The step reads 1.82, 2.00 and 2.10 mV at ss_cold, tt and ff_hot (lpf_gain).
+     - make mismatch trims seeds at ss_cold and ff_hot (doc/mismatch_corners.rst, with the offset
+       budget from the measured step)
+   * - R18 Bias start-up without its load
+     - bias_startup blind to the filter's bias
+     - The bench loaded ib_lpf with a small diode and timed ib_tia only. With the real loads the
+       filter's bias nodes took 95 to 295 us, and the DAC gate node 130 to 160 us.
+     - The bench starts the bias with the filter, comparator and core and times every bias current
+       and bias node. The filter's references run 0.5 to 4 uA, and a follower with a start-up kick
+       drives the DAC gates.
+     - bias_startup at every corner prints each node's time; make crossings runs it at the seven
+       crossings
+   * - R20 lpf_loop measures a copy
+     - lpf_cm_phase_margin not the lpf cell's
+     - The deck broke the CM loops on units it built itself, with 0.5 pF for the comparator and no
+       DAC current.
+     - The units' CM sense inputs are ports of lpf, joined in receiver.spice, and the deck breaks
+       both loops there with the real comparator and mixer around the cell.
+     - lpf_loop at every corner
+   * - R21 Second DC state, no recovery run
+     - a real overload could leave the receiver dead
+     - No run stepped the DC, overloaded or pulsed the input from the working state.
+     - The recovery bench runs a DC step, a 40 uA overload and a 100 uA light pulse from the working
+       state. Every case returned within 1% of full scale, so the circuit was not changed.
+     - pulse_recovery (a row of the project's own) at every corner in CI; make recovery runs every
+       case (doc/recovery.rst)
+   * - R22 Power-up on an older circuit
+     - receiver power-up unproven on the current servo and filter
+     - doc/powerup.rst came from a circuit before the lifted servo sources and the degenerated
+       filter CMFB.
+     - make powerup reruns on the current circuits.
+     - make powerup (doc/powerup.rst)

@@ -131,6 +131,34 @@ Servo corner judged at 10 uA only
 Filter
 ------
 
+Filter bias slow with its real loads
+   Started with the filter, comparator and core as its loads, the filter's own bias took 95 to
+   295 us to settle within 2% (vbn, vbp, vbnc and vbpc), and vbn had not settled after 300 us at
+   the ss_rclow_cold crossing. References of 50 nA to 1 uA charged the 20 tail gates, the 60 CMFB
+   tail gates and the cascode gates, and the filter's own common-mode start-up pulled them again
+   later. The references now run 0.5 to 4 uA in repeated units of the earlier density, so the gate
+   voltages are those of before.
+
+NMOS cascode gate knocked out of its band
+   At 0.5 uA vbnc left its band again at 120 to 191 us, because once mid passes about 0.62 V the
+   CMFB sinks turn on and the cascode sources of the mid units jump by 0.3 V within 3 us. The vbnc
+   branch runs 2 uA. Its first version, W 5 sources into twenty W 1 stacks, dropped vbnc by 16 mV
+   and the unit gain from 3024 to 2010 (narrow-width effect); seventeen stacks leave it 1.3 to
+   3.6 mV above its earlier value and the unit gain at 3118.
+
+DAC gate node slow
+   The 48 DAC unit gates (about 20 pF) hung on a diode at 35 nA, a time constant near 20 us, and
+   vbd reached its band only after 130 to 160 us. Four diodes at four times the current still took
+   87 us at ss_cold, since the diodes' own gates load the node. A follower now drives vbd from the
+   reference's drain. With 0.13 or 0.4 pF on that drain the loop went into a limit cycle; 1 pF
+   holds it, and a start-up kick of 0.2 uA that turns off once vbd is up brings vbd to its band in
+   27 to 42 us over the corners and crossings.
+
+Start-up bench read trapezoidal ringing as unsettled
+   At ss_cold the servo's sense current alternated between 3.73 and 4.20 uA from one time step to
+   the next while every node held steady, and the bench reported 1000 us. The bench integrates
+   with Gear.
+
 Standard PMOS diodes put the input pair in triode
    A long pfet_01v8 diode needs about 1.2 V at 0.6 uA. The loads and outputs are lvt PMOS.
 
@@ -187,6 +215,30 @@ Common mode lost at full scale
    taken out once, because the sign-off of the commit that brought it in missed the offset row at
    ff_hot; that miss came from the comparator's sampling (Comparator read while it decides), not
    from the filter, and the CMFB is back.
+
+Offset step followed the bias
+   The DAC reference was a copy of the filter's PMOS bias, so the step followed the beta
+   multiplier's current from 1.47 mV at ss_cold to 2.83 mV at ff_hot, and at ff_hot half a step
+   alone took 1.41 mV of the 2 mV trimmed offset. About three quarters of the reference now comes
+   from the VGS of a weak-inversion NMOS across res_high_po, which falls where the bias rises.
+   With the gate follower of the entry below, lpf_gain reads 1.82, 2.00 and 2.10 mV at ss_cold, tt
+   and ff_hot, and 1.72 to 2.27 mV at six of the seven crossings; the ss_rclow_cold run timed out on
+   a loaded machine and has no figure. A first 1:10 mirror of W 10 against W 1 copied 3.5 times too much (narrow-width
+   effect), so the divider is four W 2 units in parallel against four in series. With standard-Vt
+   PMOS in that mirror the follower had 60 mV across it at ss_cold, so the mirror is lvt.
+
+Filter probes lost with the sense ports
+   Once mid_p and mid_n became ports of lpf, the node ``xreceiver.xlpf.mid_p`` no longer existed,
+   and ngspice stopped on the trim decks' .nodeset lines. The decks now name ``xreceiver.mid_p``.
+
+Out loop of the filter starts near -180 degrees
+   Broken at the sense ports, the out loop's return ratio is -106 at DC and rises to -90 degrees,
+   because the damping unit's inputs are its own outputs and a rise of their common mode raises
+   its output current a little. That is one open-loop pole in the right half-plane, and the first
+   guard of lpf_loop printed a failing margin for it. Holding the damping unit's input common mode
+   in a scratch copy gave +10907 and an 89.5 degree margin at 1.26 kHz, so the loop is stable. The
+   deck accepts a start between -180 and 90 degrees, reads the least margin over all crossings and
+   wraps it into -180 to 180 degrees, so a loop of the wrong sign still fails.
 
 Core layout
 -----------
@@ -336,6 +388,16 @@ Held-code offset read during ringing
    about 90 ms, so a 30 ms settle read 0.59 mV against the trim's 0.115 mV at seed 2. The held runs
    settle for 100 ms. The trim bench's own untrimmed window (40 to 60 ms) sits in that ringing; it
    is a reported figure only.
+
+Command-bench case from a string parameter
+   ``--at case=pulse`` reaches a command bench as SIGNOFF_CASE, but signoff also writes it into
+   the header as ``.param case={pulse}``, and ngspice stops on it. Each recovery case is a bench
+   entry of its own that names the case on the command line.
+
+Recovery started while the output rang
+   From the operating point the output still moved 0.69 mV between two 10 ms windows at 60 ms at
+   ss_cold, against 0.11 mV at tt and ff_hot, so every ss_cold case failed its drift check. The
+   disturbance now starts at 80 ms.
 
 Model
 -----

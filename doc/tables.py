@@ -462,6 +462,245 @@ def mismatch(build):
     return with_misses(text, misses)
 
 
+# Recovery
+
+RECOVERY_CASES = [("dc_step", "DC step, 0 to 10 uA"), ("overload", "Overload, 40 uA for 20 ms"),
+                  ("pulse", "Pulse, 100 uA for 50 us")]
+
+
+def recovery(build):
+    runs = {case: Run(build / "run", f"recovery_{case}") for case, _ in RECOVERY_CASES}
+    comment, ran = generated("make recovery", [Run(build / "run", "")])
+    own = tomllib.loads((ROOT / "signoff" / "lockin.toml").read_text()).get("spec", [])
+    limit = next((row["max"] for row in own if row["figure"] == "recovery_pulse.pulse_recovery_ms"), None)
+    misses = []
+    found_starts = {value for case, _ in RECOVERY_CASES for corner in runs[case].cases()
+                    for name, value in runs[case].figures(corner).items() if name == f"{case}_start_ms"}
+    starts = ("at " + " or ".join(f"{value:g} ms" for value in sorted(found_starts)) if found_starts
+              else "at a time that these logs do not print")
+    text = comment + heading("Overload recovery of the whole receiver", "=")
+    text += ("Each case runs the whole receiver as the receiver bench does (the process's gain code, "
+             "the 20 pF photodiode, a 1 uA tone at 1 kHz in phase with the reference, offset code 16 "
+             "with the half step off) and starts from its operating point, which must be the working "
+             f"state with the TIA inputs about 0.1 V above vcm. The disturbance starts {starts}, once "
+             "the output has stopped ringing, and is added to the photocurrent with 1 us edges. "
+             "The dc_step case starts with no DC, the others with 10 uA. "
+             "The settled value is the mean of out_p - out_n over the last 20 ms of the run. The "
+             "recovery time runs from the end of the disturbance to the end of the last 1 ms reference "
+             "period whose mean lies more than 5 mV (1% of full scale) from the settled value, so 0 "
+             "means that the output never left that band. A case fails if the output has not returned "
+             "before the last 20 ms, if it settles more than 5 mV from its value before the "
+             "disturbance, or if it still drifts by more than 0.5 mV before the disturbance or at the "
+             "end. The excursion is the largest distance of a period mean from the settled value. "
+             "The in_p peak is the highest voltage of the TIA's positive input from the start of the "
+             "disturbance. " + ran + "\n\n")
+    if limit is not None:
+        text += (f"CI runs the pulse case at every corner and holds its recovery to {limit:g} ms, the "
+                 "output filter's 1% settling time plus the servo's time constant at ss_cold.\n\n")
+    rows = []
+    for case, label in RECOVERY_CASES:
+        run = runs[case]
+        for corner in ("tt", "ss_cold", "ff_hot"):
+            found = run.figures(corner)
+            failure = run.failure(corner)
+            value = found.get(f"{case}_recovery_ms")
+            shown = number(value, 1)
+            if value is not None and case == "pulse" and limit is not None and value > limit:
+                shown += " (missed)"
+                misses.append(f"{label} at {corner}: {value:.1f} ms against at most {limit:g} ms.")
+            if failure:
+                shown = "failed"
+                misses.append(f"{label} at {corner}: {failure}.")
+            rows.append([label, corner, shown, number(found.get(f"{case}_excursion_mv"), 2),
+                         number(found.get(f"{case}_shift_mv"), 3), number(found.get(f"{case}_in_p_peak_v"), 3),
+                         number(cpu_seconds(found), 0) if found else "failed"])
+    text += table(["Case", "Corner", "Recovery (ms)", "Excursion (mV)", "Shift (mV)", "in_p peak (V)",
+                   "CPU (s)"], rows)
+    return with_misses(text, misses)
+
+
+# Mismatch at the corners
+
+MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
+FIXED_SEEDS = 8
+LARGEST_SEEDS = 3
+# the rest of the trimmed-offset budget besides the rounding of the held code
+COMPARATOR_MV = 0.3
+SETTLING_MV = 0.2
+RIPPLE_MV = 0.1
+
+
+def untrimmed_offsets(run):
+    """Untrimmed offset of every seed that ran, by seed number."""
+    offsets = {}
+    for case in run.cases():
+        value = run.figures(case).get("untrimmed_mv")
+        if value is not None and not run.failure(case):
+            offsets[sample_number(case)] = value
+    return offsets
+
+
+def dac_step(run, corner):
+    """The DAC step and the half step in mV, from the lpf_gain run at the corner."""
+    found = run.figures(corner)
+    if run.failure(corner) or "lsb_mv" not in found or "half_mv" not in found:
+        raise ValueError(f"no DAC step at {corner} in {run.folder}")
+    return found["lsb_mv"], found["half_mv"]
+
+
+def half_step_distance(offset_mv, step_mv):
+    """How far an offset lies, in steps, from the middle between two whole steps: 0 is exactly half
+    a step from the nearest code, 0.5 is on a code."""
+    if step_mv <= 0:
+        raise ValueError(f"DAC step {step_mv} mV")
+    steps = abs(offset_mv) / step_mv
+    return abs(steps - math.floor(steps) - 0.5)
+
+
+def picked_seeds(offsets, step_mv):
+    """Seeds 1 to 8, the three largest untrimmed offsets, and the seed nearest half a step.
+
+    Returns the sorted seeds and, for each seed, why it was picked.
+    """
+    if len(offsets) < FIXED_SEEDS + LARGEST_SEEDS:
+        raise ValueError(f"only {len(offsets)} untrimmed seeds ran")
+    # a fixed seed whose untrimmed run failed is listed among the untrimmed failures, not here
+    reasons = {seed: ["one of seeds 1 to 8"] for seed in range(1, FIXED_SEEDS + 1) if seed in offsets}
+    for seed in sorted(offsets, key=lambda seed: (-abs(offsets[seed]), seed))[:LARGEST_SEEDS]:
+        reasons.setdefault(seed, []).append("among the three largest untrimmed offsets")
+    near = min(sorted(offsets), key=lambda seed: half_step_distance(offsets[seed], step_mv))
+    reasons.setdefault(near, []).append("nearest half a step")
+    return sorted(reasons), reasons
+
+
+def mismatch_corners(build):
+    runs = []
+    for corner in MISMATCH_CORNERS:
+        runs += [Run(build / f"untrimmed_{corner}", "offset_untrimmed"), Run(build / f"held_{corner}", "offset_held")]
+    runs += [Run(build / f"step_{corner}", "lpf_gain") for corner in ["tt"] + MISMATCH_CORNERS]
+    comment, ran = generated("make mismatch", runs)
+    limit = next(row["max"] for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "offset_mismatch")
+    misses = []
+    text = comment + heading("Offset over mismatch at the slow and fast corners", "=")
+    text += ("The DAC step is smallest at ss_cold and largest at ff_hot, so the trim is proven there with "
+             "seeds as well as at tt. Every run has the modulation off, 10 uA of photodiode DC and the "
+             "gain code of the process. The untrimmed runs cover signoff's seeds 1 to 32. The trim then "
+             "runs on seeds 1 to 8, on the three seeds with the largest untrimmed offset at that corner, "
+             "and on the seed whose untrimmed offset lies nearest half a DAC step from a code, where the "
+             "held code is furthest from the offset. " + ran + "\n\n")
+
+    budget, worst_held = [], {}
+    for corner in MISMATCH_CORNERS:
+        untrimmed = Run(build / f"untrimmed_{corner}", "offset_untrimmed")
+        step_run = Run(build / f"step_{corner}", "lpf_gain")
+        held = Run(build / f"held_{corner}", "offset_held")
+        text += heading(corner, "-")
+        try:
+            step, half = dac_step(step_run, corner)
+        except ValueError as error:
+            step = half = None
+            misses.append(f"{corner}: {error}.")
+        offsets = untrimmed_offsets(untrimmed)
+        failed = [sample_number(case) for case in untrimmed.cases() if sample_number(case) not in offsets]
+        for seed in failed:
+            misses.append(f"{corner}, untrimmed seed {seed}: the run failed "
+                          f"({untrimmed.failure(f'{corner}_sample_{seed}') or 'no untrimmed_mv in its log'}).")
+        if step is not None:
+            text += (f"lpf_gain gives a DAC step of {step:.3f} mV and a half step of {half:.3f} mV, so the "
+                     f"trim can null about plus or minus {16 * step:.1f} mV.\n\n")
+        if offsets:
+            values = list(offsets.values())
+            text += table(["Quantity", "Value"], [
+                ["Seeds run", f"{len(offsets) + len(failed)}"], ["Seeds that failed", f"{len(failed)}"],
+                ["Least (mV)", f"{min(values):.3f}"], ["Greatest (mV)", f"{max(values):.3f}"],
+                ["Mean (mV)", f"{statistics.fmean(values):.3f}"],
+                ["Standard deviation (mV)", f"{statistics.stdev(values):.3f}" if len(values) > 1 else "n/a"],
+                ["CPU time of the untrimmed runs (s)",
+                 f"{sum(cpu_seconds(untrimmed.figures(c)) for c in untrimmed.cases()):.0f}"]])
+            text += "\n"
+            for value in values:
+                if step is not None and abs(value) > 16 * step:
+                    misses.append(f"{corner}: an untrimmed offset of {value:.2f} mV lies outside the trim range.")
+        else:
+            text += "The untrimmed runs did not run.\n\n"
+            misses.append(f"{corner}: no untrimmed run.")
+        try:
+            seeds, reasons = picked_seeds(offsets, step) if step is not None else ([], {})
+        except ValueError as error:
+            seeds, reasons = [], {}
+            misses.append(f"{corner}: no seeds picked ({error}).")
+
+        rows, worst = [], None
+        for seed in seeds:
+            case = f"{corner}_sample_{seed}"
+            found = held.figures(case)
+            failure = held.failure(case)
+            names = ["offset_code", "trimmed_signed_mv", "held_100hz_mv", "held_1000hz_mv", "held_2000hz_mv"]
+            steps_from_code = (f"{0.5 - half_step_distance(offsets[seed], step):.2f}" if step is not None else "")
+            lead = [seed, f"{offsets[seed]:.3f}", steps_from_code, "; ".join(reasons[seed])]
+            if case not in held.cases() or found.get("seed_chosen") == 0:
+                rows.append(lead + ["not run"] * 6 + [""])
+                misses.append(f"{corner}, seed {seed}: picked, but not trimmed in this build.")
+                continue
+            if failure or any(name not in found for name in names):
+                rows.append(lead + ["failed"] * 5 + ["failed", ""])
+                misses.append(f"{corner}, held code, seed {seed}: the run failed "
+                              f"({failure or 'figures missing from its log'}).")
+                continue
+            seed_worst = max(abs(found[name]) for name in names[1:])
+            worst = seed_worst if worst is None else max(worst, seed_worst)
+            if seed_worst > limit:
+                misses.append(f"{corner}, held code, seed {seed}: {seed_worst:.3f} mV against {limit:g} mV.")
+            rows.append(lead + [f"{found['offset_code']:.0f}"] + [f"{found[name]:.3f}" for name in names[1:]]
+                        + ["met" if seed_worst <= limit else "missed", f"{cpu_seconds(found):.0f}"])
+        if rows:
+            text += table(["Seed", "Untrimmed (mV)", "Steps from a code", "Picked as", "Code", "Trim deck (mV)",
+                           "Held, 100 Hz (mV)", "Held, 1 kHz (mV)", "Held, 2 kHz (mV)", "2 mV", "CPU (s)"], rows)
+            text += "\n"
+        else:
+            text += "The trims did not run.\n\n"
+            misses.append(f"{corner}: no trim.")
+        worst_held[corner] = worst
+
+    # tt takes its worst from the tt trims of make mismatch, where they ran into this build
+    tt_held = Run(build / "held", "offset_held")
+    tt_values = [max(abs(found[name]) for name in ("trimmed_signed_mv", "held_100hz_mv", "held_2000hz_mv"))
+                 for found in map(tt_held.figures, tt_held.cases())
+                 if all(name in found for name in ("trimmed_signed_mv", "held_100hz_mv", "held_2000hz_mv"))]
+    worst_held["tt"] = max(tt_values) if tt_values else None
+    for corner in ["tt"] + MISMATCH_CORNERS:
+        try:
+            step, half = dac_step(Run(build / f"step_{corner}", "lpf_gain"), corner)
+        except ValueError as error:
+            misses.append(f"Budget at {corner}: {error}.")
+            continue
+        rounding = max(half, step - half)
+        total = rounding + COMPARATOR_MV + SETTLING_MV + RIPPLE_MV
+        budget.append([corner, f"{step:.3f}", f"{half:.3f}", f"{rounding:.3f}", f"{total:.2f}",
+                       f"{limit - total:.2f}", number(worst_held[corner]) if worst_held[corner] is not None
+                       else "not run"])
+
+    text += heading("Offset budget", "-")
+    text += ("With the half step on during the search, the held code leaves the offset between minus the "
+             "half step and the step less the half step, so the rounding term is the larger of the two. "
+             f"The comparator ({COMPARATOR_MV:g} mV, three times its offset sigma), the filter's settling "
+             f"at each decision ({SETTLING_MV:g} mV) and the ripple at the latch ({RIPPLE_MV:g} mV) add to "
+             f"it. The limit is the specification's {limit:g} mV trimmed offset.\n\n")
+    if budget:
+        text += table(["Corner", "Step (mV)", "Half step (mV)", "Rounding (mV)", "Budget (mV)", "Margin (mV)",
+                       "Worst held (mV)"], budget)
+    else:
+        text += "No step was measured.\n"
+    return with_misses(text, misses)
+
+
+def seeds(build, corner):
+    """The comma-separated seeds that make mismatch trims at a corner."""
+    step, _ = dac_step(Run(build / f"step_{corner}", "lpf_gain"), corner)
+    chosen, _ = picked_seeds(untrimmed_offsets(Run(build / f"untrimmed_{corner}", "offset_untrimmed")), step)
+    return ",".join(str(seed) for seed in chosen)
+
+
 def wrap(text, width=100):
     """Fill the prose paragraphs, list items and comments of a generated page; tables stay as they are."""
     blocks = []
@@ -484,12 +723,22 @@ def sample_number(case):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("target", choices=["crossings", "powerup", "mismatch"])
+    parser.add_argument("target", choices=["crossings", "powerup", "mismatch", "mismatch-corners", "recovery",
+                                           "seeds"])
+    parser.add_argument("corner", nargs="?", help="with seeds: the corner whose trimmed seeds to print")
     parser.add_argument("--build", type=Path, help="the runs' folder (default build/TARGET)")
     arguments = parser.parse_args()
-    build = arguments.build or ROOT / "build" / arguments.target
-    text, misses = {"crossings": crossings, "powerup": powerup, "mismatch": mismatch}[arguments.target](build)
-    out = ROOT / "doc" / f"{arguments.target}.rst"
+    if arguments.target == "seeds":
+        if arguments.corner not in MISMATCH_CORNERS:
+            parser.error(f"seeds takes one of {', '.join(MISMATCH_CORNERS)}")
+        print(seeds(arguments.build or ROOT / "build" / "mismatch", arguments.corner))
+        return 0
+    folder = "mismatch" if arguments.target == "mismatch-corners" else arguments.target
+    build = arguments.build or ROOT / "build" / folder
+    pages = {"crossings": crossings, "powerup": powerup, "mismatch": mismatch, "mismatch-corners": mismatch_corners,
+             "recovery": recovery}
+    text, misses = pages[arguments.target](build)
+    out = ROOT / "doc" / f"{arguments.target.replace('-', '_')}.rst"
     out.write_text(wrap(text))
     print(f"wrote {out.relative_to(ROOT)}: {len(misses)} misses or failures")
     return 1 if misses else 0

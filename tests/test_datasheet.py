@@ -24,6 +24,8 @@ TAGS = {
     "Self-checking bench failures": "schematic (RTL)",
     "Routing violations": "extracted (routed)",
     "TIA phase margin, extracted core": "extracted",
+    "Output offset after trim, mismatch samples": "schematic",
+    "Recovery after a light pulse": "extracted",
 }
 
 
@@ -147,10 +149,11 @@ def test_a_missing_file_fails(build, capsys, missing):
 ])
 def test_a_garbled_csv_line_fails(build, capsys, line):
     path = build / "signoff" / "lockin" / "spec" / "values.csv"
-    path.write_text(path.read_text() + line + "\n")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + [line]) + "\n")
     status, text, errors = make(build, capsys)
     assert status == 1 and text == ""
-    assert "values.csv:16" in errors
+    assert f"values.csv:{len(lines) + 1}" in errors
 
 
 def test_a_csv_without_its_header_fails(build, capsys):
@@ -223,3 +226,199 @@ def test_without_matplotlib_nothing_is_written(build, capsys, monkeypatch):
     assert status == 1 and not out.exists()
     assert not out.parent.exists() or not list(out.parent.glob("*.png"))
     assert "matplotlib" in capsys.readouterr().err
+
+
+# Runs outside CI
+
+def section(text, title):
+    """The text of one section, from its heading to the next one of the same level."""
+    lines = text.splitlines()
+    start = lines.index(title)
+    rule = lines[start + 1][0]
+    end = next((index for index in range(start + 2, len(lines) - 1)
+                if lines[index + 1] and set(lines[index + 1]) == {rule} and len(lines[index + 1]) == len(lines[index])),
+               len(lines))
+    return "\n".join(lines[start:end])
+
+
+def table_line(text, first):
+    found = [line for line in text.splitlines() if line.split("  ")[0] == first]
+    assert len(found) == 1, first
+    return found[0].split()
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new))
+
+
+def test_new_sections_sit_between_the_results_and_the_model(build, capsys):
+    _, text, _ = make(build, capsys)
+    order = ["Results", "Trimmed offset at the slow and fast corners", "Bias start-up", "Power-up",
+             "Overload recovery", "Model"]
+    lines = text.splitlines()
+    assert [lines.index(title) for title in order] == sorted(lines.index(title) for title in order)
+
+
+def test_trimmed_offset_at_the_corners(build, capsys):
+    status, text, errors = make(build, capsys)
+    assert status == 0, errors
+    body = section(text, "Trimmed offset at the slow and fast corners")
+    assert table_line(body, "ss_cold") == ["ss_cold", "1.904", "-9.44", "to", "8.73", "4.85", "14", "12", "-1.214",
+                                           "seed", "12,", "held", "at", "2", "kHz", "met"]
+    assert table_line(body, "ff_hot") == ["ff_hot", "2.081", "-11.64", "to", "9.02", "5.04", "14", "11", "1.431",
+                                          "seed", "4,", "trim", "deck", "met"]
+    flat = " ".join(body.split())
+    assert "``make mismatch`` on commit 9c0ffee" in flat
+    assert "0.873 mV (tt sample 2, lockin on commit abc1234)" in flat
+    assert "2.007 mV" in flat
+
+
+def test_a_trimmed_offset_over_the_limit_is_missed(build, capsys):
+    log = build / "mismatch" / "held_ff_hot" / "spec" / "offset_held" / "ff_hot_sample_13" / "command.log"
+    edit(log, "held_100hz_mv = -0.165", "held_100hz_mv = -2.305")
+    _, text, _ = make(build, capsys)
+    line = table_line(section(text, "Trimmed offset at the slow and fast corners"), "ff_hot")
+    assert line[-8:] == ["-2.305", "seed", "13,", "held", "at", "100", "Hz", "missed"]
+
+
+def test_a_picked_seed_left_untrimmed_fails(build, capsys):
+    (build / "mismatch" / "held_ss_cold" / "spec" / "offset_held" / "ss_cold_sample_12" / "command.log").write_text(
+        "seed_chosen = 0\n")
+    status, text, errors = make(build, capsys)
+    assert status == 1 and text == ""
+    assert "seed 12 was picked at ss_cold but not trimmed" in errors
+
+
+def test_bias_start_up_marks_the_slowest_node(build, capsys):
+    _, text, _ = make(build, capsys)
+    body = section(text, "Bias start-up")
+    assert table_line(body, "ib_tia") == ["ib_tia", "8.4", "30.0", "(slowest)", "12.2"]
+    assert table_line(body, "vbn") == ["vbn", "10.0", "(slowest)", "25.3", "17.9"]
+    assert table_line(body, "vbp") == ["vbp", "9.6", "28.8", "20.0", "(slowest)"]
+    assert body.count("(slowest)") == 3
+    assert "lockin on commit abc1234" in " ".join(body.split())
+
+
+@pytest.mark.parametrize("slow", ["ib_tia", "vbp"])
+def test_the_slow_node_is_marked_wherever_it_is_printed(build, capsys, slow):
+    log = build / "signoff" / "lockin" / "spec" / "bias_startup" / "tt" / "run.log"
+    edit(log, f"t_{slow}_us = ", f"t_{slow}_us = 4")
+    _, text, _ = make(build, capsys)
+    body = section(text, "Bias start-up")
+    rows = {name: table_line(body, name) for name in ("ib_tia", "ib_lpf", "vbn", "vbp")}
+    marked = [name for name, row in rows.items() if row[2] == "(slowest)"]
+    assert marked == [slow]
+
+
+@pytest.mark.parametrize("times, expected", [
+    ({"ib_tia": 45.0, "ib_lpf": 12.0, "vbn": 30.0}, "ib_tia"),
+    ({"ib_lpf": 12.0, "vbn": 30.0, "ib_tia": 45.0}, "ib_tia"),
+    ({"vbn": 30.0, "ib_tia": 45.0, "ib_lpf": 12.0}, "ib_tia"),
+])
+def test_slowest_in_any_order(times, expected):
+    assert datasheet.slowest(times) == expected
+
+
+def test_power_up_settling(build, capsys):
+    _, text, _ = make(build, capsys)
+    body = section(text, "Power-up")
+    assert table_line(body, "tt") == ["tt", "36", "48", "0"]
+    assert table_line(body, "ss_cold") == ["ss_cold", "43", "91", "0"]
+    assert table_line(body, "ff_hot") == ["ff_hot", "29", "32", "0"]
+    assert "``make powerup`` on commit 5ca1ab1" in " ".join(body.split())
+
+
+def test_recovery_times_and_the_pulse_row(build, capsys):
+    _, text, _ = make(build, capsys)
+    body = section(text, "Overload recovery")
+    assert table_line(body, "DC step, 0 to 10 uA")[-4:] == ["17.0", "52.0", "14.0", "none"]
+    assert table_line(body, "Overload, 40 uA for 20 ms")[-4:] == ["30.0", "36.0", "27.0", "none"]
+    assert table_line(body, "Pulse, 100 uA for 50 us")[-7:] == ["0.0", "1.5", "6.8", "pulse_recovery,", "at", "most",
+                                                                  "139"]
+    flat = " ".join(body.split())
+    assert "pulse_recovery in signoff/lockin.toml, at most 139 ms" in flat
+    assert "``make recovery`` on commit 7e57a11" in flat
+
+
+def test_a_slow_pulse_is_missed(build, capsys):
+    edit(build / "recovery" / "run" / "spec" / "recovery_pulse" / "ss_cold" / "command.log",
+         "pulse_recovery_ms = 1.5", "pulse_recovery_ms = 152.0")
+    _, text, _ = make(build, capsys)
+    assert "152.0 (missed)" in section(text, "Overload recovery")
+
+
+@pytest.mark.parametrize("missing, named", [
+    ("mismatch/untrimmed_ff_hot", "untrimmed_ff_hot"),
+    ("mismatch/step_ss_cold.commit", "step_ss_cold.commit"),
+    ("mismatch/step_tt", "step_tt"),
+    ("mismatch/held_ss_cold/spec/offset_held/ss_cold_sample_9", "ss_cold_sample_9"),
+    ("mismatch/held_ff_hot/spec/offset_held/ff_hot_sample_4/command.log", "ff_hot_sample_4"),
+    ("signoff/lockin/spec/bias_startup/ff_hot/run.log", "ff_hot/run.log"),
+    ("recovery/run.commit", "run.commit"),
+    ("recovery/run/spec/recovery_overload/ss_cold", "recovery_overload/ss_cold"),
+    ("powerup/run", "powerup/run"),
+    ("powerup/run/spec/receiver_powerup/tt/command.log", "receiver_powerup/tt"),
+])
+def test_a_missing_outside_run_fails(build, capsys, missing, named):
+    path = build / missing
+    shutil.rmtree(path) if path.is_dir() else path.unlink()
+    status, text, errors = make(build, capsys)
+    assert status == 1 and text == ""
+    assert "missing" in errors and named in errors
+
+
+@pytest.mark.parametrize("log, figure, expected", [
+    ("mismatch/untrimmed_ss_cold/spec/offset_untrimmed/ss_cold_sample_3/command.log", "untrimmed_mv", "untrimmed_mv"),
+    ("mismatch/held_ss_cold/spec/offset_held/ss_cold_sample_12/command.log", "held_2000hz_mv", "held_2000hz_mv"),
+    ("mismatch/step_ff_hot/spec/lpf_gain/ff_hot/run.log", "lsb_mv", "no DAC step at ff_hot"),
+    ("signoff/lockin/spec/bias_startup/tt/run.log", "t_vbp_us", "t_vbp_us"),
+    ("signoff/lockin/spec/bias_startup/tt/run.log", "t_us", "no t_us"),
+    ("recovery/run/spec/recovery_dc_step/ff_hot/command.log", "dc_step_recovery_ms", "dc_step_recovery_ms"),
+    ("powerup/run/spec/receiver_powerup/ss_cold/command.log", "dc10_out_settle_ms", "dc10_out_settle_ms"),
+])
+def test_a_missing_figure_fails(build, capsys, log, figure, expected):
+    path = build / log
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(f"{figure} =")))
+    status, text, errors = make(build, capsys)
+    assert status == 1 and text == ""
+    assert expected in errors
+
+
+def test_a_failed_case_fails_with_its_reason(build, capsys):
+    path = build / "recovery" / "run" / "spec" / "recovery_overload" / "ff_hot" / "command.log"
+    path.write_text(path.read_text().replace("overload_recovery_ms = 27.0\n", "overload_recovery_ms = failed\n")
+                    + "recovery_overload bench failed: overload: the output has not returned\n")
+    status, text, errors = make(build, capsys)
+    assert status == 1 and text == ""
+    assert "the output has not returned" in errors
+
+
+@pytest.mark.parametrize("left, folder, title", [
+    ("mismatch", "mismatch", "Trimmed offset at the slow and fast corners"),
+    ("recovery", "recovery", "Overload recovery"),
+    ("powerup", "powerup", "Power-up"),
+])
+def test_without_a_run_its_section_says_so(build, capsys, left, folder, title):
+    shutil.rmtree(build / folder)
+    out = build.parent / "doc" / "datasheet.rst"
+    status = datasheet.main(["--root", str(FIXTURE), "--build", str(build), "--out", str(out), "--no-plots",
+                             "--without", left])
+    assert status == 0, capsys.readouterr().err
+    text = out.read_text()
+    body = " ".join(section(text, title).split())
+    assert f"The runs of ``make {left}`` were left out of this build" in body
+    assert "This is not a datasheet to release." in body
+    assert f"make {left}" not in text.split("\n\n")[0]
+
+
+def test_without_takes_several_and_refuses_others(build, capsys):
+    out = build.parent / "doc" / "datasheet.rst"
+    status = datasheet.main(["--root", str(FIXTURE), "--build", str(build), "--out", str(out), "--no-plots",
+                             "--without", "recovery", "--without", "powerup"])
+    assert status == 0
+    assert " ".join(out.read_text().split()).count("This is not a datasheet to release.") == 2
+    with pytest.raises(SystemExit):
+        datasheet.main(["--root", str(FIXTURE), "--build", str(build), "--out", str(out), "--without", "model"])

@@ -82,3 +82,11 @@ figure = "trim_flow.route_violations"
 max = 0
 corners = ["tt"]
 about = "Routing violations"
+
+[[spec]]
+name = "offset_mismatch"
+figure = "offset_trim.offset_mv"
+max = 2
+unit = "mV"
+samples = 3
+about = "Output offset after trim, mismatch samples"

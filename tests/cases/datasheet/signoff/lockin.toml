@@ -26,3 +26,15 @@ deck = "benches/bias_startup.sp"
 name = "trim_rtl"
 command = "sh benches/trim_rtl.sh"
 no_corners = "digital"
+
+[[bench]]
+name = "recovery_pulse"
+command = "python3 benches/recovery.py pulse"
+cell = ["core", "mixer", "bias"]
+
+[[spec]]
+name = "pulse_recovery"
+figure = "recovery_pulse.pulse_recovery_ms"
+max = 139
+unit = "ms"
+about = "Recovery after a light pulse"

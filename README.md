@@ -53,8 +53,9 @@ extraction (capacitance only); the mixer, filter, bias and comparator are schema
 | Input noise at 1 kHz (.noise estimate) | 3 pA/rtHz | 2.559 | ff_hot | extracted |
 | TIA phase margin, DM / CM | 55 / 45 deg | 69.6 / 75.4 | ff_hot | extracted |
 | Servo loop corner / phase margin | 7 Hz / 45 deg | 4.31 Hz / 90.0 | ff_hot | extracted |
-| Filter CM phase margin | 45 deg | 83.0 | ff_hot | schematic |
-| Bias start-up | 50 us | 17.4 us | ss_cold | schematic |
+| Filter CM phase margin, loops broken in the lpf cell | 45 deg | 83.2 | ff_hot | schematic |
+| Bias start-up with its real loads, every bias current and node | 50 us | 42.6 us | ss_cold | schematic |
+| Return after a 50 us, 100 uA light pulse (project's own row) | 139 ms | 7.9 ms | ff_hot | schematic |
 | Model gain against the transistors | 2 % | 0.174 % | ff_hot | model |
 | Nonlinearity up to 5 uA (model, stretch) | 1 % | 0.151 % | ss_cold | model |
 | Offset-trim logic: testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 (74 checks) | | RTL |
@@ -68,13 +69,26 @@ The DC left at the TIA output is the larger of its mean over 70 to 150 ms and th
 exponential settling reaches, fitted from three windows of that span, because at ss_cold the
 servo's time constant (about 130 ms) outlasts the run.
 
+The filter, bias and recovery rows above come from runs of this session rather than from the
+2082263 sign-off: lpf_loop breaks the filter's common-mode loops inside the lpf cell with the
+comparator as its load (83.2 to 88.9 degrees over tt, ss_cold and ff_hot); bias_startup starts the
+bias with the filter, comparator and extracted core as loads and times every bias current and bias
+node, 30.4, 42.6 and 27.2 us at tt, ss_cold and ff_hot and at most 42.2 us at the seven crossings
+(`signoff sim` on 239a2e6's circuits); the pulse row is from the recovery bench on 1d53612-dirty
+(doc/recovery.rst). The noise row reads 2.21, 2.30 and 2.56 pA/rtHz at tt, ss_cold and ff_hot with
+the current bias (`signoff sim ... noise` on 7ef0fe7's circuits). The offset DAC's step now holds
+1.82, 2.00 and 2.10 mV at ss_cold, tt and ff_hot (lpf_gain), where it followed the bias from 1.47 to
+2.83 mV before. The other rows are those of the 2082263 sign-off; a clean-clone sign-off of the
+current circuits was started at the end of this work, and its outcome is in the closing records,
+not here.
+
 Runs outside CI keep their tables in doc/, each naming the commit it ran on: `make crossings`
-(doc/crossings.rst, on 2082263: every row met at the seven crossings of supply, temperature and
-passives, and the whole receiver at 100 Hz and 2 kHz), `make powerup` (doc/powerup.rst, an older
-design) and `make mismatch` (doc/mismatch.rst, on faf9781: the untrimmed offset over 32 seeds lies
-between -12.0 and +10.1 mV, inside the plus or minus 31 mV of the trim, and the held code meets 2 mV
-at 100 Hz and 2 kHz at all 8 seeds, worst 0.854 mV). Anything still open is listed in
-`signoff/pending`, which `make test` prints; it holds no item now.
+(doc/crossings.rst, on 2082263, before the current filter bias and DAC reference), `make powerup`
+(doc/powerup.rst, an older design, not yet rerun), `make recovery` (doc/recovery.rst: every case
+returns within 1% of full scale at tt, ss_cold and ff_hot, in at most 54 ms after a DC step, 34 ms
+after a 40 uA overload and 7.9 ms after a light pulse) and `make mismatch` (doc/mismatch.rst at tt on
+faf9781, and doc/mismatch_corners.rst at ss_cold and ff_hot). What is still open is listed in
+`signoff/pending`, which `make test` prints.
 
 ## Sign-off
 
@@ -107,14 +121,15 @@ make test    # pytest, then signoff run on every configuration in signoff/
 | `make review` | servo range at 12 uA, core power-up, filter gain and the core noise by contributor | build/signoff/lockin.sim.* |
 | `make crossings` | receiver and block benches at the crossings of the supply and temperature ranges | build/crossings, doc/crossings.rst |
 | `make powerup` | the receiver from a supply ramp with 0 and 10 uA of DC | build/powerup, doc/powerup.rst |
-| `make mismatch` | untrimmed offset over 32 seeds, trim and held code at 100 Hz to 2 kHz over 8 seeds | build/mismatch, doc/mismatch.rst |
+| `make mismatch` | untrimmed offset over 32 seeds and the trim with its held code at 100 Hz to 2 kHz, over 8 seeds at tt and over picked seeds at ss_cold and ff_hot | build/mismatch, doc/mismatch.rst, doc/mismatch_corners.rst |
+| `make recovery` | the receiver through a DC step, a 40 uA overload and a 100 uA light pulse at the CI corners | build/recovery, doc/recovery.rst |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/ | build/signoff/lockin, build/signoff/core |
 | `make datasheet` | doc/datasheet.rst and its plots from the last `make test` (or `make signoff`) and `make model` | doc/ |
 
 `make datasheet` needs matplotlib (`pip install matplotlib`). The `flow` target writes the flow's
 logs and reports under build/flow, and the timing at each corner in build/flow/timing_slow.log and
-timing_fast.log. Each of crossings, powerup and mismatch takes hours of CPU time and is not part of
-CI.
+timing_fast.log. Each of crossings, powerup, recovery and mismatch takes hours of CPU time and is not
+part of CI.
 
 ## Receiver ports
 

@@ -8,3 +8,5 @@
 | Model gain against the transistors | at most 2 |  | % |  |  |  | not measured |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations | at most 0 |  |  |  |  |  | not measured |
+| Output offset after trim, mismatch samples | at most 2 | 0.873 | mV | tt sample 2 | 0.205 | 0.873 | met on the schematic |
+| Recovery after a light pulse | at most 139 | 6.8 | ms | ff_hot | 0 | 6.8 | met on the schematic |
