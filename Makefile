@@ -5,6 +5,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 # mismatch seeds are trimmed at tt and at these corners, where the DAC step is smallest and largest
 MISMATCH_CORNERS := ss_cold ff_hot
+# parallel runs of the untrimmed and held mismatch benches at each corner; lower HELD_JOBS when the
+# corners run side by side (make -j2 mismatch-corners HELD_JOBS=4), as each held run takes 60 min at most
+UNTRIMMED_JOBS ?= 4
+HELD_JOBS ?= 8
 
 .PHONY: typ corners trim flow review test pytest signoff layout crossings powerup mismatch mismatch-tt mismatch-corners \
 	$(addprefix mismatch-,$(MISMATCH_CORNERS)) model datasheet recovery
@@ -70,8 +74,8 @@ recovery:
 mismatch: mismatch-tt mismatch-corners
 
 mismatch-tt:
-	$(call sim,mismatch/untrimmed,$(CONFIG) offset_untrimmed --corner tt --samples 32 -j 4)
-	$(call sim,mismatch/held,$(CONFIG) offset_held --corner tt --samples 8 -j 8)
+	$(call sim,mismatch/untrimmed,$(CONFIG) offset_untrimmed --corner tt --samples 32 -j $(UNTRIMMED_JOBS))
+	$(call sim,mismatch/held,$(CONFIG) offset_held --corner tt --samples 8 -j $(HELD_JOBS))
 	$(PYTHON) doc/tables.py mismatch
 
 # At ss_cold and ff_hot the trim runs on seeds 1 to 8, the three largest untrimmed offsets and the
@@ -82,10 +86,10 @@ mismatch-corners: $(addprefix mismatch-,$(MISMATCH_CORNERS))
 	$(PYTHON) doc/tables.py mismatch-corners
 
 $(addprefix mismatch-,$(MISMATCH_CORNERS)): mismatch-%:
-	$(call sim,mismatch/untrimmed_$*,$(CONFIG) offset_untrimmed --corner $* --samples 32 -j 4)
+	$(call sim,mismatch/untrimmed_$*,$(CONFIG) offset_untrimmed --corner $* --samples 32 -j $(UNTRIMMED_JOBS))
 	$(call sim,mismatch/step_$*,$(CONFIG) lpf_gain --corner $*)
 	seeds=$$($(PYTHON) doc/tables.py seeds $*) && echo "trimmed seeds at $*: $$seeds" && \
-	  export OFFSET_SEEDS=$$seeds && $(call sim,mismatch/held_$*,$(CONFIG) offset_held --corner $* --samples 32 -j 8)
+	  export OFFSET_SEEDS=$$seeds && $(call sim,mismatch/held_$*,$(CONFIG) offset_held --corner $* --samples 32 -j $(HELD_JOBS))
 
 # error-and-noise model at the CI corners, with the transistor runs that its records are checked
 # against (5 uA, 100 Hz and the other end of the temperature range); make datasheet reads it
