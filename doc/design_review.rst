@@ -195,8 +195,8 @@ R16 to R22 of that review; R17, R19 and R23 are still open.
        alone was 1.41 mV at ff_hot.
      - About three quarters of the DAC reference is VGS over res_high_po, which falls where the bias
        rises. The step reads 1.82, 2.00 and 2.10 mV at ss_cold, tt and ff_hot (lpf_gain).
-     - make mismatch trims seeds at ss_cold and ff_hot (doc/mismatch_corners.rst, with the offset
-       budget from the measured step)
+     - make mismatch trims ten seeds at each of ss_cold and ff_hot, the worst held offset is 0.907 mV
+       (doc/mismatch_corners.rst on bce9409, with the offset budget from the measured step)
    * - R18 Bias start-up without its load
      - bias_startup blind to the filter's bias
      - The bench loaded ib_lpf with a small diode and timed ib_tia only. With the real loads the
@@ -224,5 +224,6 @@ R16 to R22 of that review; R17, R19 and R23 are still open.
      - receiver power-up unproven on the current servo and filter
      - doc/powerup.rst came from a circuit before the lifted servo sources and the degenerated
        filter CMFB.
-     - make powerup reruns on the current circuits.
-     - make powerup (doc/powerup.rst)
+     - make powerup reran on the current circuits and every check was met, with the output within 1%
+       after at most 99 ms (ss_cold, 10 uA of DC).
+     - make powerup (doc/powerup.rst on aa371f0)
