@@ -195,7 +195,7 @@ R16 to R22 of that review; R17, R19 and R23 are still open.
        alone was 1.41 mV at ff_hot.
      - About three quarters of the DAC reference is VGS over res_high_po, which falls where the bias
        rises. The step reads 1.82, 2.00 and 2.10 mV at ss_cold, tt and ff_hot (lpf_gain).
-     - make mismatch trims ten seeds at each of ss_cold and ff_hot, the worst held offset is 0.907 mV
+     - make mismatch trims ten seeds at each of ss_cold and ff_hot, the worst trimmed offset is 0.907 mV
        (doc/mismatch_corners.rst on bce9409, with the offset budget from the measured step)
    * - R18 Bias start-up without its load
      - bias_startup blind to the filter's bias
