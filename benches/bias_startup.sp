@@ -58,6 +58,10 @@ cw_out_n out_n 0 30f
 * at a 0.5 us step it ran three times longer than Gear.
 .option method=gear
 
+* KLU instead of the Sparse solver: 80 CPU-s at tt against 200. Each time moved by less than one
+* 0.5 us sample (the slowest, vbd, from 29.72 to 29.92 us), because the samples fall elsewhere.
+.option klu
+
 .control
 set tstop = 300u
 

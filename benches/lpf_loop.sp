@@ -17,14 +17,15 @@ xmixer vdd 0 ref vcm vcm mix_p mix_n mixer
 * filter at DAC code 16, half step off, as after reset
 rdac_lo 0 dac_lo 1k
 rdac_half 0 dac_half 1k
+rcmp_en 0 cmp_en 1k
 rdac4 vdd dac4 1k
 xlpf vdd 0 mix_p mix_n out_p out_n mid_p mid_n sense_mid_p sense_mid_n sense_out_p sense_out_n vcm ib_lpf
 + dac_lo dac_lo dac_lo dac_lo dac4 dac_half lpf
 
-* comparator as the output load, enabled by dac_half as in the receiver
-* We keep it disabled, as after reset. Enabled as during a trim, it moved the out loop's margin by
+* comparator as the output load
+* We keep it disabled, as outside a trim decision. Enabled as during a trim, it moved the out loop's margin by
 * at most 0.13 degrees, and upwards at each of tt, ss_cold and ff_hot.
-xcomparator vdd 0 out_p out_n ref dac_half ib_cmp cmp_out comparator
+xcomparator vdd 0 out_p out_n ref cmp_en ib_cmp cmp_out comparator
 
 * wire loads as in the receiver
 cw_mix_p mix_p 0 30f

@@ -107,6 +107,11 @@ def core_deck(sign, code):
     return deck + "\n".join(control)
 
 
+# The filter deck takes the long transients' solver (see lockin/decks.py), with the same figures.
+# The mixer deck keeps Sparse: with KLU its fitted rise time moved from 2.98 to 2.75 ns at tt.
+KLU = ".option klu\n"
+
+
 def biased(sign, title):
     """A deck's opening: the corner, the supply and the bias block with its outputs by name."""
     return (decks.preamble(sign, title) + "vdd vdd 0 {vdd}\n"
@@ -188,6 +193,7 @@ def staircase_levels(path):
 def filter_deck(sign):
     """The whole filter: DC gain, offset, one DAC step, response and input capacitance."""
     deck = biased(sign, "* model: filter")
+    deck += KLU
     # the input is the AC source plus the staircase, which estair leaves out of the other analyses
     deck += "vdiff vdiff vstair 0 ac 1\nestair vstair 0 stair 0 0\n"
     deck += f"vst stair 0 pwl({staircase()})\n"

@@ -30,6 +30,7 @@ def held_part(sign, gain_code, code, ref_hz, title):
     deck = offset_trim.receiver_only(sign, title, gain_code, ref_hz)
     deck += decks.code_sources("dac", code, [f"dac{bit}" for bit in range(5)])
     deck += decks.logic_source("half", "dac_half", 0)
+    deck += decks.logic_source("cmpen", "cmp_en", 0)
     deck += decks.TRANSIENT_OPTIONS
     return deck
 

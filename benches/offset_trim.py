@@ -45,7 +45,7 @@ def receiver_only(sign, title, gain_code, ref_hz=REF_HZ):
     deck += decks.reference_clock(ref_hz)
     deck += decks.code_sources("gt", gain_code, [f"gain_trim{bit}" for bit in range(5)])
     deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
-             " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+             " gain_trim4 cmp_out cmp_en dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
     return deck
 
 
@@ -59,13 +59,18 @@ def receiver_part(sign, title, gain_code):
     deck += f"vstart trim_start 0 pwl(0 0 {START_S} 0 {START_S + 10e-9} {vdd} {START_S + 3e-3} {vdd} {START_S + 3e-3 + 10e-9} 0)\n"
     deck += f"vw1 trim_wait1 0 {vdd if TRIM_WAIT & 2 else 0}\nvw0 trim_wait0 0 {vdd if TRIM_WAIT & 1 else 0}\n"
     # the logic's outputs reach the DAC pins through 1 kOhm
-    deck += "rhalf half_drive dac_half 1k\n"
+    deck += "rhalf half_drive dac_half 1k\nrcmpen cmpen_drive cmp_en 1k\n"
     deck += "".join(f"rc{bit} c{bit}_drive dac{bit} 1k\n" for bit in range(5))
     return deck
 
 
-# Nodes that a source holds in both decks; they get no hint.
-HELD_NODES = {"vdd", "rst_n", "trim_start", "trim_wait0", "trim_wait1"}
+# the logic's outputs at their power-on value (all low), held by sources
+STATIC_OUTPUTS = "vcmpen cmpen_drive 0 0\nvhalf half_drive 0 0\n" + "".join(
+    f"vc{bit} c{bit}_drive 0 0\n" for bit in range(5))
+
+# Nodes that a source holds in both decks get no hint, nor does the node between the photocurrent
+# source and its ammeter, which has no diagonal matrix entry for KLU to put a hint on.
+HELD_NODES = {"vdd", "rst_n", "trim_start", "trim_wait0", "trim_wait1", "pd_i"}
 
 
 def static_deck(sign, gain_code):
@@ -76,7 +81,7 @@ def static_deck(sign, gain_code):
     same circuit with static inputs converges, and its node voltages start the trim deck's solution.
     """
     deck = receiver_part(sign, "* offset trim: operating point with static logic outputs", gain_code)
-    deck += "vhalf half_drive 0 0\n" + "".join(f"vc{bit} c{bit}_drive 0 0\n" for bit in range(5))
+    deck += STATIC_OUTPUTS
     # the filter's nodes start at vcm, which true gmin stepping needs for some draws
     deck += ".nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xreceiver.mid_p)={vdd/2} v(xreceiver.mid_n)={vdd/2}\n"
     deck += "\n".join([".control", "op", "print all", ".endc", ".end", ""])
@@ -93,7 +98,7 @@ def powerup_deck(sign, gain_code):
     points are kept, as an ASCII raw file.
     """
     deck = receiver_part(sign, "* offset trim: power-up with static logic outputs", gain_code)
-    deck += "vhalf half_drive 0 0\n" + "".join(f"vc{bit} c{bit}_drive 0 0\n" for bit in range(5))
+    deck += STATIC_OUTPUTS
     deck += decks.TRANSIENT_OPTIONS
     return decks.powerup_control(deck, REF_HZ, POWERUP_S, "static_powerup")
 
@@ -168,9 +173,9 @@ def trim_deck(sign, gain_code, hints):
              " [d_w1 d_w0 d_cmp d_start d_rst d_ref] to_logic\n")
     # d_cosim lists each vector's most significant bit first
     deck += ("alogic [d_w1 d_w0 d_cmp d_start d_rst d_ref]"
-             " [d_done d_half d_c4 d_c3 d_c2 d_c1 d_c0] trim_logic\n")
-    deck += ("atopins [d_done d_half d_c4 d_c3 d_c2 d_c1 d_c0]"
-             " [trim_done half_drive c4_drive c3_drive c2_drive c1_drive c0_drive] to_pins\n")
+             " [d_en d_done d_half d_c4 d_c3 d_c2 d_c1 d_c0] trim_logic\n")
+    deck += ("atopins [d_en d_done d_half d_c4 d_c3 d_c2 d_c1 d_c0]"
+             " [cmpen_drive trim_done half_drive c4_drive c3_drive c2_drive c1_drive c0_drive] to_pins\n")
 
     outputs = {"out_p": "v(out_p)", "out_n": "v(out_n)", "done": "v(trim_done)"}
     outputs.update({f"c{bit}": f"v(c{bit}_drive)" for bit in range(5)})

@@ -30,6 +30,8 @@ PINS = [
      "Gain code, static. A step is 1.25% of the transimpedance, code 14 is nominal and the range is "
      "-17.5% to +21.25%."),
     (["cmp_out"], "digital out", "Comparator decision, latched on the rising ref edge, to the offset-trim logic"),
+    (["cmp_en"], "digital in", "Comparator clock enable from the offset-trim logic. While it is low the comparator "
+                               "is not clocked and cmp_out is low."),
     ([f"dac{bit}" for bit in range(5)] + ["dac_half"], "digital in",
      "Offset code and half step from the offset-trim logic. A higher code lowers out_p - out_n by about "
      "2.0 mV at 27 C."),
@@ -840,9 +842,9 @@ def document(root, build, out, model=True, plots=True, without=()):
              "modulation off.\n\n")
 
     text += heading("Pins", "-") + pin_table(root) + "\n"
-    text += ("The offset-trim logic is a separate digital block clocked by ref. It takes cmp_out on the "
-             "falling edge of ref, half a period after the comparator starts its decision on the rising "
-             "edge, and drives dac0 to dac4 and dac_half.\n\n")
+    text += ("The offset-trim logic is a separate digital block clocked by ref. It enables the comparator "
+             "for the last two ref periods of each bit, takes cmp_out on the falling edge that ends them, "
+             "and drives cmp_en, dac0 to dac4 and dac_half.\n\n")
 
     text += heading("Operating conditions", "-")
     text += table(["Parameter", "Least", "Typical", "Greatest", "Unit"], [list(row) for row in CONDITIONS])

@@ -177,7 +177,7 @@ Review of the drawn receiver
 
 The sign-off runs of the drawn receiver met every row, and a review of its netlists, benches and
 layout script looked for proofs that never move the part they judge. The findings keep the names
-R16 to R22 of that review; R17, R19 and R23 are still open.
+R16 to R23 of that review; R17 and R19 are still open.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,14 @@ R16 to R22 of that review; R17, R19 and R23 are still open.
      - make powerup reran on the current circuits and every check was met, with the output within 1%
        after at most 99 ms (ss_cold, 10 uA of DC).
      - make powerup (doc/powerup.rst on aa371f0)
+   * - R23 CI near its limit
+     - a two-core machine would need more than the 120 min
+     - The comparator was clocked on every reference edge of a search. In the sign-off of d9d5cc1
+       the eleven offset trims took 955 to 1093 CPU-s each, two thirds of its 291 CPU-min.
+     - The logic clocks the comparator only in the last two reference periods of each bit
+       (cmp_enable, which changes on the falling edge), and the long transients use the KLU solver,
+       which takes the same iterations and time points as Sparse. The trim at tt took 400 CPU-s and
+       seeds 1 and 2 took 496 and 506, with the same codes and offsets within 2 uV; ss_cold and
+       ff_hot took 361 and 413.
+     - trim_rtl counts two decisions a bit and none after a trim; the offset rows in CI; signoff sim
+       of offset_trim into build/cpu (tt with seeds 1 and 2, ss_cold and ff_hot)

@@ -42,8 +42,10 @@ StrongARM stuck at balance in simulation
 
 Comparator cost in long transients
    Latching at every reference edge doubled the cost of a whole-receiver transient, and a faster
-   latch could not be followed at nanosecond steps. The clock is now gated with dac_half, so the
-   comparator is clocked only while a trim searches and rests in precharge otherwise.
+   latch could not be followed at nanosecond steps. The clock was first gated with dac_half, so the
+   comparator was clocked only while a trim searched. It still decided on all 384 reference edges of
+   a search, for six decisions read, so the logic now drives an enable of its own (cmp_en) that is
+   high only for the last two reference periods of each bit.
 
 Hold latch flipped by the simulator
    In the whole receiver the trim held a code one step off, because the comparator read high at

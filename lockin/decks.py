@@ -80,7 +80,12 @@ def preamble(sign, title, temp=None, vdd=None):
 # 16% fewer iterations and read 98.7760 mV against 98.7756 mV; the nine offset trims at tt gave
 # the same worst trimmed offset (0.932 mV, seed 5), and the ends of their untrimmed range moved by
 # 4 uV at most.
-TRANSIENT_OPTIONS = ".option vntol=1e-5\n"
+#
+# KLU instead of the Sparse solver: the same iterations and time points, and a 40 ms stretch of the
+# trim deck at tt (a copy of the d9d5cc1 sign-off's) took 26 CPU-s against 44, from faster factoring
+# and a cheaper matrix load through KLU's bound element pointers. KLU cannot add a matrix element for a .nodeset, so a node without a
+# diagonal entry of its own (one joined to sources only) must get no hint.
+TRANSIENT_OPTIONS = ".option vntol=1e-5 klu\n"
 
 
 # wrdata settings of every transient: one time column, vector names, nine digits
@@ -239,8 +244,9 @@ def receiver_transient(sign, code, tone_a, dc_a, name, ref_hz, max_step_s, stop_
     deck += code_sources("gt", code, [f"gain_trim{bit}" for bit in range(5)])
     deck += code_sources("dac", 16, [f"dac{bit}" for bit in range(5)])
     deck += logic_source("half", "dac_half", 0)
+    deck += logic_source("cmpen", "cmp_en", 0)
     deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
-             " gain_trim4 cmp_out dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+             " gain_trim4 cmp_out cmp_en dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
     deck += transient_control(
         name, max_step_s, stop_s,
         ["v(out_p)", "v(out_n)", "v(xreceiver.tia_p)", "v(xreceiver.tia_n)", "i(vdd)", "i(vpd)"],

@@ -3,8 +3,8 @@
 // settling interval, then tests bits 4 down to 0, each after its own wait of trim_wait cycles.
 // Sign convention: a higher code lowers out_p - out_n, so a bit is kept while comp (out_p above out_n)
 // is still high. The half step is on only while searching, so the held code rounds to the nearest step.
-// The comparator decides on the rising edge of clk and its output moves for some tens of nanoseconds
-// after it, so comp is taken on the falling edge, half a period later, and used on the next rising edge.
+// The comparator is clocked only in the last two reference periods of each bit (cmp_enable), and its
+// decision is taken on the falling edge that ends them and used on the next rising edge.
 
 `timescale 1us/1ns
 
@@ -16,7 +16,8 @@ module offset_trim (
   input  logic       comp,
   output logic [4:0] offset_code,
   output logic       half_step,
-  output logic       trim_done
+  output logic       trim_done,
+  output logic       cmp_enable
 );
 
   localparam logic [4:0] CENTRE = 5'd16;
@@ -30,6 +31,8 @@ module offset_trim (
   logic [6:0] last_count;
   logic       start_edge;
   logic       comp_held;
+  logic [6:0] remaining;
+  logic       decide;
 
   // start synchroniser
   // The stages reset high so that a request already held at reset is not taken as an edge.
@@ -39,6 +42,9 @@ module offset_trim (
 
   assign start_edge = start_sync[1] & ~start_sync[2];
 
+  // wait length, 16 to 128 cycles
+  assign last_count = (7'd16 << trim_wait) - 7'd1;
+
   // comparator decision
   // The latch's output passes through the other state while it regenerates, just after the rising
   // edge that starts a decision; sampled on that same edge, it races the new decision.
@@ -46,8 +52,21 @@ module offset_trim (
     if (!rst_n) comp_held <= 1'b0;
     else        comp_held <= comp;
 
-  // wait length, 16 to 128 cycles
-  assign last_count = (7'd16 << trim_wait) - 7'd1;
+  // comparator enable
+  // The enable gates the comparator's clock, so it changes on the falling edge, while clk is low.
+  // It rises before the last two rising edges of a bit, which gives the preamplifiers half a period
+  // to settle, and falls on the edge that takes the second decision. The comparator keeps its output
+  // until the enable has fallen, so comp_held takes it on that edge. The window is decided on the
+  // rising edge and only retimed on the falling one, which keeps the count logic off the half-cycle path.
+  assign remaining = last_count - count;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) decide <= 1'b0;
+    else        decide <= !start_edge && (phase == TEST) && (remaining == 7'd3 || remaining == 7'd2);
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) cmp_enable <= 1'b0;
+    else        cmp_enable <= decide;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -4,7 +4,7 @@
 
 module offset_trim_cosim (
   input  logic [5:0] inputs,
-  output logic [6:0] outputs
+  output logic [7:0] outputs
 );
 
   offset_trim trim (
@@ -15,7 +15,8 @@ module offset_trim_cosim (
     .trim_wait  (inputs[5:4]),
     .offset_code(outputs[4:0]),
     .half_step  (outputs[5]),
-    .trim_done  (outputs[6])
+    .trim_done  (outputs[6]),
+    .cmp_enable (outputs[7])
   );
 
 endmodule

@@ -21,8 +21,10 @@ module offset_trim_tb;
   logic [4:0] offset_code;
   logic       half_step;
   logic       trim_done;
+  logic       cmp_enable;
 
   int failures;
+  int decisions;
   int checks;
   int unknown_outputs;
   bit running;
@@ -62,14 +64,20 @@ module offset_trim_tb;
     end
   end
 
-  // comparator latch on the rising edge
+  // comparator, clocked through its enable
+  // As in the receiver, the output is held until the enable falls and then reset 10 ns later.
   always @(posedge clk or negedge rst_n)
     if (!rst_n) comp <= 1'b0;
-    else        comp <= (out_mv > 0.0);
+    else if (cmp_enable) begin
+      comp <= (out_mv > 0.0);
+      decisions++;
+    end
+
+  always @(negedge cmp_enable) comp <= #0.01 1'b0;
 
   // unknown outputs, every cycle after reset
   always @(negedge clk)
-    if (($isunknown(offset_code) || $isunknown(half_step) || $isunknown(trim_done)))
+    if ($isunknown(offset_code) || $isunknown(half_step) || $isunknown(trim_done) || $isunknown(cmp_enable))
       unknown_outputs++;
 
   task automatic check(input bit ok, input string what);
@@ -110,6 +118,7 @@ module offset_trim_tb;
     int elapsed;
     offset_mv = offset;
     settle_filter(start_mv);
+    decisions = 0;
     // trim_done is valid three cycles after the start rises
     pulse_start(2);
     @(negedge clk);
@@ -125,7 +134,9 @@ module offset_trim_tb;
     check(offset_code == expected_code(offset),
           $sformatf("%s: code %0d, expected %0d", name, offset_code, expected_code(offset)));
     check(half_step === 1'b0, {name, ": half step off when done"});
+    check(decisions == 10, $sformatf("%s: %0d comparator decisions, expected two a bit", name, decisions));
     repeat (2 * wait_cycles()) @(negedge clk);
+    check(cmp_enable === 1'b0 && decisions == 10, {name, ": comparator idle after the trim"});
     if (expected_code(offset) > 0 && expected_code(offset) < 31)
       check(out_mv <= lsb_mv / 2.0 + 0.01 && out_mv >= -lsb_mv / 2.0 - 0.01,
             $sformatf("%s: residual %.3f mV", name, out_mv));

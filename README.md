@@ -147,6 +147,7 @@ part of CI.
 | out_p, out_n | analog out | demodulated output, common mode at vdd/2; positive when ref is high while the tone flows into in_p |
 | gain_trim0 to gain_trim4 | digital in | gain code, static; 1.25% of the transimpedance a step, code 14 nominal |
 | cmp_out | digital out | comparator decision, to the offset-trim logic |
+| cmp_en | digital in | comparator clock enable, from the offset-trim logic; cmp_out is low while it is low |
 | dac0 to dac4, dac_half | digital in | offset code and half step, from the offset-trim logic |
 
 The offset-trim logic (`rtl/offset_trim.sv`) is a separate digital block clocked by ref.
@@ -157,10 +158,11 @@ The offset-trim logic (`rtl/offset_trim.sv`) is a separate digital block clocked
 | rst_n | in | asynchronous reset to code 16 with the half step off |
 | trim_start | in | a rising edge starts a trim; hold it high for at least two ref periods |
 | trim_wait[1:0] | in | 16, 32, 64 or 128 ref cycles for each decision; pick at least 45 ms |
-| comp | in | cmp_out, taken on the falling edge of clk, half a period after the comparator starts its decision |
+| comp | in | cmp_out, taken on the falling edge of clk that ends each bit's two decisions |
 | offset_code[4:0] | out | to dac4..dac0; a higher code lowers out_p - out_n by about 2.0 mV at 27 C |
 | half_step | out | to dac_half; on only while a trim searches |
 | trim_done | out | high when the held code is final; valid three ref periods after trim_start rises |
+| cmp_enable | out | to cmp_en; high for the last two ref periods of each bit, changing on the falling edge of clk |
 
 A trim is run with the modulation off and ref at 500 Hz or faster, whatever the measurement
 frequency, because at lower rates the chopped TIA residual still ripples at the comparator. A
