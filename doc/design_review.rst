@@ -177,7 +177,8 @@ Review of the drawn receiver
 
 The sign-off runs of the drawn receiver met every row, and a review of its netlists, benches and
 layout script looked for proofs that never move the part they judge. The findings keep the names
-R16 to R23 of that review; R17 and R19 are still open.
+R16 to R23 of that review. R17 and R19 are still open, and R23 is met only in part, because CI
+still takes more than 140 CPU-min.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +236,7 @@ R16 to R23 of that review; R17 and R19 are still open.
        (cmp_enable, which changes on the falling edge), and the long transients use the KLU solver,
        which takes the same iterations and time points as Sparse. The trim at tt took 400 CPU-s and
        seeds 1 and 2 took 496 and 506, with the same codes and offsets within 2 uV; ss_cold and
-       ff_hot took 361 and 413.
+       ff_hot took 361 and 413. The clean-clone CI of 0bd315d took 35:20 and 199.5 CPU-min, against
+       44:50 and 291 for d9d5cc1.
      - trim_rtl counts two decisions a bit and none after a trim; the offset rows in CI; signoff sim
        of offset_trim into build/cpu (tt with seeds 1 and 2, ss_cold and ff_hot)

@@ -447,7 +447,21 @@ CI over 30 minutes (open)
    piece); neither was kept. In the clean-clone CI of 93a58b1, with both, the lockin spec stage took
    2282 s against 1666, so the 12 jobs were taken out again: the trims' CPU time, not the order they
    run in, sets the time. The trims' length is set by the logic's waits (six intervals of 64 cycles
-   at 1 kHz) and by the untrimmed and final windows, which the rows need, so this stays open.
+   at 1 kHz) and by the untrimmed and final windows, which the rows need.
+
+   With the drawn filter bias and the DAC reference, the clean-clone CI of d9d5cc1 took 44:50 and
+   291 CPU-min, the trims 955 to 1093 CPU s each. Two changes took it to 35:20 and 199.5 CPU-min
+   (0bd315d), with the same codes and untrimmed offsets in all eleven trims and the trimmed offsets
+   within 2 uV. The comparator is clocked only in the last two reference periods of each bit, and
+   the long transients use KLU, which took the same iterations and time points as Sparse at 59% of
+   the CPU time on a 40 ms piece of the trim. In that CI the trims took 536 to 750 CPU s each under
+   the sign-off's own load, and 400 s at tt in a signoff sim beside two other trims. Two further
+   savings were tried on seed 1 at tt and not kept, because they move the figures. Device bypass cut
+   the trim by 28% and moved the untrimmed offset by 33 uV and the trimmed one by 14 uV. Bypass with
+   a 250 us step limit cut it by 35% and moved the trimmed offset by 51 uV. A start from a code-16
+   operating point saved nothing, because the unclocked operating point puts the output at -92 mV
+   against -13 mV once the mixer is clocked, and the filter settles from there anyway. CI is still
+   over 30 minutes and over 140 CPU-min, so this stays open.
 
 SPICE comments
 --------------
