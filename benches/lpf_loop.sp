@@ -23,8 +23,8 @@ xlpf vdd 0 mix_p mix_n out_p out_n mid_p mid_n sense_mid_p sense_mid_n sense_out
 + dac_lo dac_lo dac_lo dac_lo dac4 dac_half lpf
 
 * comparator as the output load
-* We keep it disabled, as outside a trim decision. Enabled as during a trim, it moved the out loop's margin by
-* at most 0.13 degrees, and upwards at each of tt, ss_cold and ff_hot.
+* We keep it disabled, as outside a trim decision. Enabled as during a trim, it moved the out
+* loop's margin by at most 0.13 degrees, and upwards at each of tt, ss_cold and ff_hot.
 xcomparator vdd 0 out_p out_n ref cmp_en ib_cmp cmp_out comparator
 
 * wire loads as in the receiver

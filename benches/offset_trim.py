@@ -44,8 +44,7 @@ def receiver_only(sign, title, gain_code, ref_hz=REF_HZ):
     deck += decks.PHOTODIODE.format(idc=DC_A, stimulus="")
     deck += decks.reference_clock(ref_hz)
     deck += decks.code_sources("gt", gain_code, [f"gain_trim{bit}" for bit in range(5)])
-    deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
-             " gain_trim4 cmp_out cmp_en dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+    deck += decks.RECEIVER
     return deck
 
 

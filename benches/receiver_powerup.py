@@ -55,8 +55,7 @@ def powerup_deck(sign, gain_code, dc_a, name):
     deck += "".join(supply_logic(f"dac{bit}", f"dac{bit}", (16 >> bit) & 1) for bit in range(5))
     deck += supply_logic("half", "dac_half", 0)
     deck += supply_logic("cmpen", "cmp_en", 0)
-    deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
-             " gain_trim4 cmp_out cmp_en dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+    deck += decks.RECEIVER
 
     control = [".control", *decks.WRDATA_HEAD, "op"]
     for node, expression in NODES.items():

@@ -85,8 +85,7 @@ def receiver_part(sign, code, case, title):
     deck += decks.code_sources("dac", 16, [f"dac{bit}" for bit in range(5)])
     deck += decks.logic_source("half", "dac_half", 0)
     deck += decks.logic_source("cmpen", "cmp_en", 0)
-    deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
-             " gain_trim4 cmp_out cmp_en dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+    deck += decks.RECEIVER
     return deck
 
 

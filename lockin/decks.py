@@ -20,6 +20,11 @@ rsk pd_k in_n 50
 """
 
 
+# the receiver as every whole-receiver deck places it, with its pins on nodes of the same names
+RECEIVER = ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
+            " gain_trim4 cmp_out cmp_en dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+
+
 class BenchError(RuntimeError):
     """A simulation that failed or cannot be trusted."""
 
@@ -245,8 +250,7 @@ def receiver_transient(sign, code, tone_a, dc_a, name, ref_hz, max_step_s, stop_
     deck += code_sources("dac", 16, [f"dac{bit}" for bit in range(5)])
     deck += logic_source("half", "dac_half", 0)
     deck += logic_source("cmpen", "cmp_en", 0)
-    deck += ("xreceiver vdd 0 in_p in_n ref out_p out_n gain_trim0 gain_trim1 gain_trim2 gain_trim3"
-             " gain_trim4 cmp_out cmp_en dac0 dac1 dac2 dac3 dac4 dac_half receiver\n")
+    deck += RECEIVER
     deck += transient_control(
         name, max_step_s, stop_s,
         ["v(out_p)", "v(out_n)", "v(xreceiver.tia_p)", "v(xreceiver.tia_n)", "i(vdd)", "i(vpd)"],

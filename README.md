@@ -94,7 +94,8 @@ ms at ff_hot. `make recovery` (doc/recovery.rst, on bce9409) returns the output 
 scale in at most 54 ms after a DC step from 0 to 10 uA, 34 ms after 40 uA for 20 ms and 7.9 ms
 after the light pulse. `make crossings` (doc/crossings.rst) is from 2082263, before the current
 filter bias and DAC reference, and the tt half of `make mismatch` (doc/mismatch.rst) is from
-faf9781. Both are listed in `signoff/pending`, which `make test` prints.
+faf9781. `make mismatch-corners` (doc/mismatch_corners.rst, on bce9409) ran before the comparator
+enable. All three are listed in `signoff/pending`, which `make test` prints.
 
 ## Sign-off
 
