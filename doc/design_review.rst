@@ -236,7 +236,7 @@ still takes more than 140 CPU-min.
        (cmp_enable, which changes on the falling edge), and the long transients use the KLU solver,
        which takes the same iterations and time points as Sparse. The trim at tt took 400 CPU-s and
        seeds 1 and 2 took 496 and 506, with the same codes and offsets within 2 uV; ss_cold and
-       ff_hot took 361 and 413. The clean-clone CI of 0bd315d took 35:20 and 199.5 CPU-min, against
+       ff_hot took 361 and 413. The clean-clone CI of cded0c8 took 24:15 and 160.7 CPU-min, against
        44:50 and 291 for d9d5cc1.
      - trim_rtl counts two decisions a bit and none after a trim; the offset rows in CI; signoff sim
        of offset_trim into build/cpu (tt with seeds 1 and 2, ss_cold and ff_hot)

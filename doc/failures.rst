@@ -433,7 +433,7 @@ Filter DC sweep in gmin steps
    tt it agrees with the DC sweep within 8 uV over the whole range and its common mode within 1 uV,
    and the deck takes 32 CPU s.
 
-CI over 30 minutes (open)
+CI over its time budget (open)
    The clean-clone CI of 2082263 took about 2250 s against the 30 minutes aimed at. The eleven
    offset trims (three corners and eight seeds at tt) dominate: each takes 715 to 910 CPU s (about
    40,000 time points, three to four Newton iterations a point, two thirds of it device evaluation),
@@ -450,18 +450,19 @@ CI over 30 minutes (open)
    at 1 kHz) and by the untrimmed and final windows, which the rows need.
 
    With the drawn filter bias and the DAC reference, the clean-clone CI of d9d5cc1 took 44:50 and
-   291 CPU-min, the trims 955 to 1093 CPU s each. Two changes took it to 35:20 and 199.5 CPU-min
-   (0bd315d), with the same codes and untrimmed offsets in all eleven trims and the trimmed offsets
+   291 CPU-min, the trims 955 to 1093 CPU s each. Two changes took it to 24:15 and 160.7 CPU-min
+   (cded0c8), with the same codes and untrimmed offsets in all eleven trims and the trimmed offsets
    within 2 uV. The comparator is clocked only in the last two reference periods of each bit, and
    the long transients use KLU, which took the same iterations and time points as Sparse at 59% of
-   the CPU time on a 40 ms piece of the trim. In that CI the trims took 536 to 750 CPU s each under
-   the sign-off's own load, and 400 s at tt in a signoff sim beside two other trims. Two further
-   savings were tried on seed 1 at tt and not kept, because they move the figures. Device bypass cut
-   the trim by 28% and moved the untrimmed offset by 33 uV and the trimmed one by 14 uV. Bypass with
-   a 250 us step limit cut it by 35% and moved the trimmed offset by 51 uV. A start from a code-16
-   operating point saved nothing, because the unclocked operating point puts the output at -92 mV
-   against -13 mV once the mixer is clocked, and the filter settles from there anyway. CI is still
-   over 30 minutes and over 140 CPU-min, so this stays open.
+   the CPU time on a 40 ms piece of the trim. In that CI the trims took 431 to 544 CPU s each. An
+   earlier run of the same benches (0bd315d) read 35:20 and 199.5 CPU-min, because a two-job signoff
+   sim of ours was still running beside it. Two further savings were tried on seed 1 at tt and not
+   kept, because they move the figures. Device bypass cut the trim by 28% and moved the untrimmed
+   offset by 33 uV and the trimmed one by 14 uV. Bypass with a 250 us step limit cut it by 35% and
+   moved the trimmed offset by 51 uV. A start from a code-16 operating point saved nothing, because
+   the unclocked operating point puts the output at -92 mV against -13 mV once the mixer is clocked,
+   and the filter settles from there anyway. CI now takes under 30 minutes on 8 cores but still more
+   than 140 CPU-min, so this stays open.
 
 SPICE comments
 --------------
