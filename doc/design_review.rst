@@ -196,8 +196,11 @@ still takes more than 140 CPU-min.
        alone was 1.41 mV at ff_hot.
      - About three quarters of the DAC reference is VGS over res_high_po, which falls where the bias
        rises. The step reads 1.82, 2.00 and 2.10 mV at ss_cold, tt and ff_hot (lpf_gain).
-     - make mismatch trims ten seeds at each of ss_cold and ff_hot, the worst trimmed offset is 0.907 mV
-       (doc/mismatch_corners.rst on bce9409, with the offset budget from the measured step)
+     - make mismatch trims ten seeds at each of ss_cold and ff_hot, the worst trimmed offset is 1.228 mV
+       at ff_hot and 1.056 mV at ss_cold (doc/mismatch_corners.rst on 7bdbad1, with the offset budget
+       from the measured step). Against the run on bce9409, before the comparator enable, four seeds
+       moved to a neighbouring code, none of them further from zero than the corner's half step plus
+       0.09 mV, inside the budget's 0.6 mV for the decision
    * - R18 Bias start-up without its load
      - bias_startup blind to the filter's bias
      - The bench loaded ib_lpf with a small diode and timed ib_tia only. With the real loads the
@@ -220,14 +223,15 @@ still takes more than 140 CPU-min.
      - The recovery bench runs a DC step, a 40 uA overload and a 100 uA light pulse from the working
        state. Every case returned within 1% of full scale, so the circuit was not changed.
      - pulse_recovery (a row of the project's own) at every corner in CI; make recovery runs every
-       case (doc/recovery.rst)
+       case (doc/recovery.rst on 7bdbad1)
    * - R22 Power-up on an older circuit
      - receiver power-up unproven on the current servo and filter
      - doc/powerup.rst came from a circuit before the lifted servo sources and the degenerated
        filter CMFB.
      - make powerup reran on the current circuits and every check was met, with the output within 1%
        after at most 99 ms (ss_cold, 10 uA of DC).
-     - make powerup (doc/powerup.rst on aa371f0)
+     - make powerup (doc/powerup.rst on 7bdbad1; against aa371f0, before the comparator enable and
+       KLU, only ib_servo's time at ff_hot without DC moved, from 1 to 0 ms, and CPU fell by a third)
    * - R23 CI near its limit
      - a two-core machine would need more than the 120 min
      - The comparator was clocked on every reference edge of a search. In the sign-off of d9d5cc1

@@ -49,7 +49,7 @@ extraction (capacitance only); the mixer, filter, bias and comparator are schema
 | Supply current, typical | 220 uA | 201.11 uA | tt | extracted |
 | Offset after trim | 2 mV | 0.055 mV | ff_hot | extracted |
 | Offset after trim, 8 mismatch seeds | 2 mV | 0.963 mV | tt seed 3 | extracted |
-| Offset after trim, 10 picked seeds at ss_cold and ff_hot (`make mismatch`) | 2 mV | 0.907 mV | ss_cold seed 8 | extracted |
+| Offset after trim, 10 picked seeds at ss_cold and ff_hot (`make mismatch`) | 2 mV | 1.228 mV | ff_hot seed 2, held at 100 Hz | extracted |
 | Trim codes left to the range end | 1 LSB | 9 | tt seed 1 | extracted |
 | Untrimmed offset (reported) | | -13.1 to +4.4 mV | tt seeds | extracted |
 | Input noise at 1 kHz (.noise estimate) | 3 pA/rtHz | 2.559 | ff_hot | extracted |
@@ -80,22 +80,23 @@ at most 42.2 us. pulse_recovery starts the whole receiver in its working state a
 100 uA light pulse through it (0, 0 and 7.9 ms). All three are from the 0bd315d sign-off.
 
 The offset DAC's step holds 1.82, 2.00 and 2.10 mV at ss_cold, tt and ff_hot (lpf_gain in `make
-mismatch`), where it followed the bias from 1.47 to 2.83 mV before. `make mismatch` on bce9409
-trims ten seeds at each of ss_cold and ff_hot (seeds 1 to 8, the three largest untrimmed offsets
-and the seed nearest half a step) and holds each code at 100 Hz, 1 kHz and 2 kHz. The worst
-trimmed offset is 0.907 mV at ss_cold (seed 8) and 0.905 mV at ff_hot (seed 20), against the
-specification's 2 mV. The untrimmed offset over 32 seeds spans -13.15 to +9.61 mV at ss_cold and
--12.82 to +8.48 mV at ff_hot. doc/mismatch_corners.rst gives every seed and the offset budget.
+mismatch`), where it followed the bias from 1.47 to 2.83 mV before. `make mismatch-corners` on
+7bdbad1 trims ten seeds at each of ss_cold and ff_hot (seeds 1 to 8, the three largest untrimmed
+offsets and the seed nearest half a step) and holds each code at 100 Hz, 1 kHz and 2 kHz. The worst
+trimmed offset is 1.056 mV at ss_cold (seed 2) and 1.228 mV at ff_hot (seed 2), against the
+specification's 2 mV and inside the offset budget of 1.58 and 1.74 mV. The half-step cell is 0.54 of
+a step, so a seed can end up to the half step plus the decision's error from its code. The untrimmed
+offset over 32 seeds spans -13.15 to +9.61 mV at ss_cold and -12.82 to +8.48 mV at ff_hot.
+doc/mismatch_corners.rst gives every seed and the offset budget.
 
 Runs outside CI keep their tables in doc/, each naming the commit it ran on. `make powerup`
-(doc/powerup.rst, on aa371f0) brings the whole receiver up from a supply ramp with every check met,
+(doc/powerup.rst, on 7bdbad1) brings the whole receiver up from a supply ramp with every check met,
 and the output is within 1% of its final value after at most 49 ms at tt, 99 ms at ss_cold and 32
-ms at ff_hot. `make recovery` (doc/recovery.rst, on bce9409) returns the output within 1% of full
+ms at ff_hot. `make recovery` (doc/recovery.rst, on 7bdbad1) returns the output within 1% of full
 scale in at most 54 ms after a DC step from 0 to 10 uA, 34 ms after 40 uA for 20 ms and 7.9 ms
 after the light pulse. `make crossings` (doc/crossings.rst) is from 2082263, before the current
 filter bias and DAC reference, and the tt half of `make mismatch` (doc/mismatch.rst) is from
-faf9781. `make mismatch-corners` (doc/mismatch_corners.rst, on bce9409) ran before the comparator
-enable. All three are listed in `signoff/pending`, which `make test` prints.
+faf9781. Both are listed in `signoff/pending`, which `make test` prints.
 
 ## Sign-off
 
