@@ -10,7 +10,7 @@ MISMATCH_CORNERS := ss_cold ff_hot
 UNTRIMMED_JOBS ?= 4
 HELD_JOBS ?= 8
 
-.PHONY: typ corners trim flow review test pytest signoff layout crossings powerup mismatch mismatch-tt mismatch-corners \
+.PHONY: typ corners trim flow review test pending pytest signoff layout crossings powerup mismatch mismatch-tt mismatch-corners \
 	$(addprefix mismatch-,$(MISMATCH_CORNERS)) model datasheet recovery
 
 # whole receiver at typical: 1 kHz, 1 uA tone on 10 uA DC, 20 pF photodiode
@@ -96,7 +96,13 @@ $(addprefix mismatch-,$(MISMATCH_CORNERS)): mismatch-%:
 model: layout
 	$(call sim,model/run,$(CONFIG) model --corner $(CI_CORNERS) --at records=1 -j 3)
 
-test: pytest signoff
+test: pending pytest signoff
+
+# the open items, printed first so that every run shows them; a missing list fails
+pending:
+	@test -f signoff/pending || { echo "missing signoff/pending" >&2; exit 1; }
+	@echo "== open items (signoff/pending), none of them signed off"
+	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

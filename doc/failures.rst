@@ -462,7 +462,17 @@ CI over its time budget (open)
    moved the trimmed offset by 51 uV. A start from a code-16 operating point saved nothing, because
    the unclocked operating point puts the output at -92 mV against -13 mV once the mixer is clocked,
    and the filter settles from there anyway. CI now takes under 30 minutes on 8 cores but still more
-   than 140 CPU-min, so this stays open.
+   than 140 CPU-min, so this stays open. The CI of a12db97, whose circuits are those of cded0c8, took
+   27:02 and 182.2 CPU-min, with the trims at 462 to 606 CPU s each. Over the three clean-clone
+   runs of these circuits (cded0c8, 7bdbad1, a12db97) the whole CI read 160.7, 170.1 and 182.2
+   CPU-min on this machine.
+
+Open items not printed by CI
+   The README said that ``make test`` prints signoff/pending, but the target ran only pytest and the
+   sign-off. By its help text, signoff runs and prints the rows whose key names one of its checks
+   (NAME:CHECK) and leaves rows with other keys to the project, and the project's keys (mismatch-tt,
+   crossings) have no colon. The CI log of a12db97 held no line of the list. make test now runs a
+   pending target first, which prints the list and fails when the file is missing.
 
 SPICE comments
 --------------
