@@ -100,7 +100,6 @@ test: pending pytest signoff
 
 # the open items, printed first so that every run shows them; a missing list fails
 pending:
-	@test -f signoff/pending || { echo "missing signoff/pending" >&2; exit 1; }
 	@echo "== open items (signoff/pending), none of them signed off"
 	@cat signoff/pending
 

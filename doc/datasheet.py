@@ -27,8 +27,9 @@ PINS = [
     (["out_p", "out_n"], "analog out", "Demodulated differential output, common mode at vdd/2. It is positive "
                                        "when ref is high while the tone flows into in_p."),
     ([f"gain_trim{bit}" for bit in range(5)], "digital in",
-     "Gain code, static. A step is 1.25% of the transimpedance, code 14 is nominal and the range is "
-     "-17.5% to +21.25%."),
+     "Gain code, static. A step is drawn as 1.25% of the transimpedance, code 14 is nominal and the "
+     "range is -17.5% to +21.25%. The trim switches' on-resistance is not yet taken out of the Rf "
+     "segments, and the review of the drawn receiver read steps of 1.06% to 1.87% at tt."),
     (["cmp_out"], "digital out", "Comparator decision, latched on the rising ref edge, to the offset-trim logic"),
     (["cmp_en"], "digital in", "Comparator clock enable from the offset-trim logic. While it is low the comparator "
                                "is not clocked and cmp_out is low."),

@@ -96,7 +96,8 @@ ms at ff_hot. `make recovery` (doc/recovery.rst, on 7bdbad1) returns the output 
 scale in at most 54 ms after a DC step from 0 to 10 uA, 34 ms after 40 uA for 20 ms and 7.9 ms
 after the light pulse. `make crossings` (doc/crossings.rst) is from 2082263, before the current
 filter bias and DAC reference, and the tt half of `make mismatch` (doc/mismatch.rst) is from
-faf9781. Both are listed in `signoff/pending`, which `make test` prints.
+faf9781. Both are listed in `signoff/pending`, which `make test` prints, with the uneven gain
+steps, the model's noise comparison and the CPU time of CI.
 
 ## Sign-off
 
@@ -147,7 +148,7 @@ part of CI.
 | in_p, in_n | analog in | photodiode anode and cathode; DC leaves the anode into in_p |
 | ref | digital in | reference clock, 100 Hz to 2 kHz, 50% duty |
 | out_p, out_n | analog out | demodulated output, common mode at vdd/2; positive when ref is high while the tone flows into in_p |
-| gain_trim0 to gain_trim4 | digital in | gain code, static; 1.25% of the transimpedance a step, code 14 nominal |
+| gain_trim0 to gain_trim4 | digital in | gain code, static; drawn as 1.25% of the transimpedance a step (the review of the drawn receiver read 1.06% to 1.87% at tt with the switches' on-resistance, see signoff/pending), code 14 nominal |
 | cmp_out | digital out | comparator decision, to the offset-trim logic |
 | cmp_en | digital in | comparator clock enable, from the offset-trim logic; cmp_out is low while it is low |
 | dac0 to dac4, dac_half | digital in | offset code and half step, from the offset-trim logic |
