@@ -33,6 +33,8 @@ def main():
     print(f"filter_dc_gain = {trim['filter_gain']:.5f}")
     print(f"core_z14_kohm = {trim['transimpedance'][14] / 1e3:.4f}")
     print(f"predicted_gain_kohm = {trim['predicted'] / 1e3:.4f}")
+    print(f"max_step_pct = {trim['max_step_pct']:.4f}")
+    print(f"min_step_pct = {trim['min_step_pct']:.4f}")
     print(f"cpu_trim_s = {trim['cpu_s']:.1f}")
 
     # three transients at the corner

@@ -130,6 +130,17 @@ Servo corner judged at 10 uA only
    corner: 2.71, 1.55 and 4.51 Hz at tt, ss_cold and ff_hot against 2.59, 1.41 and 4.41 Hz at
    10 uA. servo_loop runs both and its corner_hz is the higher one.
 
+Gain steps uneven from the trim switches
+   Every gain trim switch was the same size, so a closed switch left about the same on-resistance
+   in each segment, however short. At 27 C and 1.8 V the bits read 0.83, 1.80, 3.75, 7.68 and
+   15.53 kOhm at tt, so the code 15 to 16 step was 1.9% of the gain and code 0 to 1 was 1.1%. The
+   switch resistance also moves with the MOS corner and the poly with the resistor corner, which
+   took the carry step to 2.2% at ss_cold. Lengths alone, fitted at the three corners, could not
+   bring every step inside 1.25 +- 0.25%. Each higher bit's switch is now half the width of the
+   one below (bit 0 keeps W 40 and 80, bit 4 has W 2.5 and 5), so the on-resistance scales with
+   the segment, and the segments were refitted to 5.74 to 110.79 um with the base string at
+   90.50 um. The steps are binary within 0.3% at each corner.
+
 Filter
 ------
 

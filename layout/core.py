@@ -173,8 +173,8 @@ servo_res = single(*(S + name for name in ("xrps_p", "xrps_n", "xrst_p", "xrst_n
 # gain-trim switches and their inverters
 trim_p, trim_n = [], []
 for bit in range(5):
-    trim_p += fet(T + f"xt{bit}pp", 1, 4) + fet(T + f"xt{bit}pn", 1, 4)
-    trim_n += fet(T + f"xt{bit}np", 1, 2) + fet(T + f"xt{bit}nn", 1, 2)
+    trim_p += fet(T + f"xt{bit}pp", 1, max(1, 4 >> bit)) + fet(T + f"xt{bit}pn", 1, max(1, 4 >> bit))
+    trim_n += fet(T + f"xt{bit}np", 1, max(1, 2 >> bit)) + fet(T + f"xt{bit}nn", 1, max(1, 2 >> bit))
 inverters_p = [unit for bit in range(5) for unit in fet(T + f"xi{bit}p")]
 inverters_n = [unit for bit in range(5) for unit in fet(T + f"xi{bit}n")]
 

@@ -70,8 +70,9 @@ def choose(found):
                                               for bit in range(5) if (code >> bit) & 1)
                       for code in gain_trim.CODES}
     code, predicted = gain_trim.choose_code(transimpedance, found["filter_gain"])
+    steps = gain_trim.step_pct(transimpedance, found["filter_gain"])
     return {"code": code, "filter_gain": found["filter_gain"], "transimpedance": transimpedance,
-            "predicted": predicted}
+            "predicted": predicted, "max_step_pct": max(steps), "min_step_pct": min(steps)}
 
 
 def find(sign):

@@ -32,3 +32,18 @@ def choose_code(transimpedance_by_code, filter_gain, target_ohm=TARGET_OHM):
     best = min(CODES, key=lambda code: (
         abs(conversion_gain(transimpedance_by_code[code], filter_gain) - target_ohm), code))
     return best, conversion_gain(transimpedance_by_code[best], filter_gain)
+
+
+def step_pct(transimpedance_by_code, filter_gain, target_ohm=TARGET_OHM):
+    """Change of the conversion gain from each code to the next, in % of the target.
+
+    A code missing or out of order raises ValueError. The steps are those of the trimmed chain,
+    so a process whose resistors run high has larger steps than one whose resistors run low.
+    """
+    if filter_gain <= 0:
+        raise ValueError(f"filter gain {filter_gain} is not positive")
+    missing = [code for code in CODES if code not in transimpedance_by_code]
+    if missing:
+        raise ValueError(f"no transimpedance for codes {missing}")
+    return [100 * conversion_gain(transimpedance_by_code[code + 1] - transimpedance_by_code[code],
+                                  filter_gain) / target_ohm for code in CODES[:-1]]

@@ -422,3 +422,18 @@ def test_without_takes_several_and_refuses_others(build, capsys):
     assert " ".join(out.read_text().split()).count("This is not a datasheet to release.") == 2
     with pytest.raises(SystemExit):
         datasheet.main(["--root", str(FIXTURE), "--build", str(build), "--out", str(out), "--without", "model"])
+
+
+def test_gain_steps_come_from_the_receiver_logs(build, capsys):
+    _, text, _ = make(build, capsys)
+    section = text.split("Gain trim\n---------\n", 1)[1].split("\n\n\n", 1)[0]
+    assert "ss_cold  4  " in section and "1.360" in section and "1.410" in section
+    assert "ff_hot   27" in section and "1.080" in section
+
+
+def test_missing_gain_steps_fail(build, capsys):
+    log = build / "signoff" / "lockin" / "spec" / "receiver" / "ff_hot" / "command.log"
+    log.write_text("gain_code = 27\nmax_step_pct = 1.09\n")
+    status, _, errors = make(build, capsys)
+    assert status != 0
+    assert "min_step_pct" in errors

@@ -76,3 +76,36 @@ def test_search_without_a_logged_value_fails(key):
     del found[key]
     with pytest.raises(decks.BenchError, match="no filter gain|no transimpedance"):
         gain_search.choose(found)
+
+
+def test_steps_of_an_even_core_are_1_25_percent():
+    steps = gain_trim.step_pct(ideal_core(), 2.0, target_ohm=2.0 * 2 * 39.27e3 * gain_trim.MIXER_GAIN)
+    assert len(steps) == 31
+    assert min(steps) == pytest.approx(1.25, abs=1e-9)
+    assert max(steps) == pytest.approx(1.25, abs=1e-9)
+
+
+def test_steps_follow_the_resistor_corner():
+    target = 2.0 * 2 * 39.27e3 * gain_trim.MIXER_GAIN
+    high = gain_trim.step_pct(ideal_core(scale=1.15), 2.0, target_ohm=target)
+    low = gain_trim.step_pct(ideal_core(scale=0.85), 2.0, target_ohm=target)
+    assert max(high) == pytest.approx(1.4375, abs=1e-9)
+    assert min(low) == pytest.approx(1.0625, abs=1e-9)
+
+
+def test_uneven_msb_shows_at_the_carry():
+    # bit 4 one LSB too large: code 15 to 16 doubles while the others stay
+    core = {code: 1000.0 * code + (1000.0 if code >= 16 else 0.0) for code in range(32)}
+    steps = gain_trim.step_pct(core, 2.0, target_ohm=gain_trim.conversion_gain(1000.0, 2.0) * 100)
+    assert steps[15] == pytest.approx(2.0)
+    assert min(steps) == pytest.approx(1.0)
+    assert steps.index(max(steps)) == 15
+
+
+def test_steps_need_every_code():
+    core = ideal_core()
+    del core[31]
+    with pytest.raises(ValueError):
+        gain_trim.step_pct(core, 2.0)
+    with pytest.raises(ValueError):
+        gain_trim.step_pct(ideal_core(), 0.0)
