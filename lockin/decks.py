@@ -144,16 +144,18 @@ def reference_clock(frequency_hz):
             "rref ref_drive ref 1k\n")
 
 
-# XSPICE bridges would otherwise cut trtol from 7 to 1 for the whole circuit, which more than
-# doubles the time points of a trim run without changing its result. 14 is too loose there: the
-# comparator's regeneration is then followed too coarsely, and a trim at tt held code 15 for an
-# untrimmed offset of +0.02 mV.
+# XSPICE bridges would otherwise cut trtol to 1 for the whole circuit, which more than doubles the
+# time points of a trim run without changing its result. The trim deck is the only one with bridges
+# and takes 14, as the receiver transients do. Before the comparator was clocked only in its decision
+# windows, 14 followed its regeneration too coarsely (code 15 held at tt for +0.02 mV). Since the
+# enable, the eleven trims of the sign-off hold the same codes with 14 as with 7, their offsets
+# within 4 uV, in about a fifth less CPU time.
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
-set xtrtol=7
+set xtrtol=14
 """
 
 
