@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -39,10 +40,7 @@ TIA_SWEEP_A = 6e-6
 # make model asks for the records' own transistor runs; CI runs the 1 uA one alone
 RECORDS = os.environ.get("SIGNOFF_RECORDS", "0") not in ("", "0")
 
-CORE_FIXTURE = """\
-xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias
-xcore vdd 0 in_p in_n tia_p tia_n tia_p tia_n tia_p tia_n vcm ib_tia ib_servo
-+ gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 core
+CORE_LOADS = """\
 * mixer with the straight path on, filter at its centre code
 rref_hold vdd ref 1k
 xmixer vdd 0 ref tia_p tia_n mix_p mix_n mixer
@@ -56,6 +54,9 @@ cw_mix_p mix_p 0 30f
 cw_mix_n mix_n 0 30f
 cw_vcm vcm 0 60f
 """
+CORE_FIXTURE = ("xbias vdd 0 vcm ib_tia ib_servo ib_lpf ib_cmp bias\n"
+                "xcore vdd 0 in_p in_n tia_p tia_n tia_p tia_n tia_p tia_n vcm ib_tia ib_servo\n"
+                "+ gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 core\n" + CORE_LOADS)
 
 CONTROL_HEAD = decks.WRDATA_HEAD
 
@@ -69,6 +70,7 @@ TIA_NODES = ("cmc", "cmd", "cms", "cs1", "cs2", "ctail", "tail", "x_p", "x_n", "
              "r1_p", "r2_p", "r3_p", "r4_p", "r5_p", "r1_n", "r2_n", "r3_n", "r4_n", "r5_n",
              "trim0_b", "trim1_b", "trim2_b", "trim3_b", "trim4_b")
 PORT_NODES = ("in_p", "in_n", "tia_p", "tia_n")
+BIAS_NODES = ("ib_tia", "ib_servo", "ib_lpf", "ib_cmp")
 
 
 def core_node(sign, node):
@@ -89,7 +91,8 @@ def core_deck(sign, code):
     control = [".control"] + CONTROL_HEAD + [
         "op",
         'echo "core tia_dc $&v(tia_p) $&v(tia_n)"',
-    ] + [f'echo "node {node} $&v({node})"' for node in PORT_NODES] + [
+    ] + [f'echo "bias {node} $&v({node})"' for node in BIAS_NODES] + [
+        f'echo "node {node} $&v({node})"' for node in PORT_NODES] + [
         f'echo "node {node} $&v({core_node(sign, node)})"' for node in TIA_NODES] + [
         "ac dec 20 0.05 1meg",
         "let z_re = real(v(tia_p) - v(tia_n))", "let z_im = imag(v(tia_p) - v(tia_n))",
@@ -148,6 +151,107 @@ def tia_deck(sign, code, temp, sweep, working_point):
                     f"dc iin 0 {-TIA_SWEEP_A} {-step}",
                     "let vtia = v(tia_p) - v(tia_n)", "wrdata tia_down.txt vtia"]
     control += [".endc", ".end", ""]
+    return deck + "\n".join(control)
+
+
+# Model noise, block by block. Each run keeps the core's working point and counts the noise of its
+# own block's devices only, so that no device is counted twice; all of them are read at NOISE_HZ.
+NOISE_HZ = 1000.0
+LOAD_NAMES = ("xmixer", "xlpf", "xdcmp", "rpd", "rsa", "rsk", "rgt", "rfd", "rref")
+
+
+def noise_probe(name, node):
+    """An AC current into node, off until the control block turns it on."""
+    return f"i{name} 0 {node} dc 0 ac 0\n"
+
+
+def ac_point(label, expression):
+    """An AC run at NOISE_HZ that echoes the real and imaginary part of expression."""
+    return [f"ac lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
+            f"let point_re = real({expression})", f"let point_im = imag({expression})",
+            f'echo "{label} $&point_re $&point_im"']
+
+
+def noise_point(output, source, name):
+    """A noise analysis at NOISE_HZ, every device's share kept in name.raw."""
+    # with one frequency the spectral plot is the current one, so no plot is named
+    return ["set sqrnoise", f"noise {output} {source} lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
+            "set filetype=ascii", f"write {name}.raw"]
+
+
+def servo_noise_deck(sign, working_point, bias_levels, rf_ohm):
+    """The servo alone with its inputs held at the core's working voltages.
+
+    A noiseless stand-in for the TIA drives each sense input to where the feedback resistor would put
+    the TIA output (fb_n faces in_p), from the current in the holding source, so the integrator
+    closes its DC loop at the core's state. The output is half the difference of the held
+    currents, which reads 1 A for a photodiode current of 1 A.
+    """
+    deck = biased(sign, "* model: servo noise")
+    deck += f".include {decks.ROOT / 'spice' / 'servo.spice'}\n"
+    deck += "".join(f"vhold_{node} {node} 0 dc {bias_levels[node]:.6g}\n" for node in ("ib_tia", "ib_lpf", "ib_cmp"))
+    deck += f"vhold_p in_p 0 dc {working_point['in_p']:.6g}\nvhold_n in_n 0 dc {working_point['in_n']:.6g}\n"
+    deck += f"iprobe_pd in_n in_p dc {DC_A:g} ac 1\n"
+    deck += noise_probe("probe_bias", "ib_servo")
+    deck += f"hsense_n sense_n in_p vhold_p {-rf_ohm:.6g}\nhsense_p sense_p in_n vhold_n {-rf_ohm:.6g}\n"
+    deck += "hout_p out mid vhold_p 0.5\nhout_n mid 0 vhold_n -0.5\n"
+    deck += "xservo vdd 0 in_p in_n sense_p sense_n ib_servo servo\n"
+    control = [".control"] + CONTROL_HEAD + [
+        "op",
+        'echo "servo held $&i(vhold_p) $&i(vhold_n)"',
+        'echo "servo sense $&v(sense_p) $&v(sense_n)"',
+    ] + noise_point("v(out)", "iprobe_pd", "servo_noise") + ac_point("servo probe_pd", "v(out)") + [
+        "alter @iprobe_pd[acmag] = 0", "alter @iprobe_bias[acmag] = 1",
+    ] + ac_point("servo probe_bias", "v(out)") + [".endc", ".end", ""]
+    return deck + "\n".join(control)
+
+
+def tia_noise_deck(sign, code, working_point, bias_levels, servo_a):
+    """The TIA alone with the photodiode model and its mixer and filter load.
+
+    Ideal DC sources put the servo's currents (servo_a, into in_p and in_n, from the servo run) on the
+    inputs, so the lift current through the feedback resistors is the core's.
+    """
+    deck = biased(sign, "* model: TIA noise")
+    deck += f".include {decks.ROOT / 'spice' / 'tia.spice'}\n"
+    deck += decks.PHOTODIODE.format(idc=DC_A, stimulus="ac 1")
+    deck += f"iservo_p 0 in_p dc {servo_a[0]:.6g}\niservo_n 0 in_n dc {servo_a[1]:.6g}\n"
+    deck += f"vhold_ib_servo ib_servo 0 dc {bias_levels['ib_servo']:.6g}\n"
+    deck += noise_probe("probe_bias", "ib_tia")
+    deck += decks.code_sources("gt", code, [f"gain_trim{bit}" for bit in range(5)])
+    deck += filter_inputs()
+    deck += ("xtia vdd 0 in_p in_n tia_p tia_n tia_p tia_n vcm ib_tia"
+             " gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 tia\n")
+    deck += CORE_LOADS
+    deck += ".nodeset " + " ".join(
+        f"v({node if node in PORT_NODES else 'xtia.' + node})={value:.6g}"
+        for node, value in working_point.items()) + "\n"
+    control = [".control"] + CONTROL_HEAD + [
+        "op",
+        'echo "tia inputs $&v(in_p) $&v(in_n)"',
+        'echo "tia outputs $&v(tia_p) $&v(tia_n)"',
+    ] + noise_point("v(tia_p,tia_n)", "ipd", "tia_noise") + ac_point("tia probe_pd", "v(tia_p) - v(tia_n)") + [
+        "alter @ipd[acmag] = 0", "alter @iprobe_bias[acmag] = 1",
+    ] + ac_point("tia probe_bias", "v(tia_p) - v(tia_n)") + [".endc", ".end", ""]
+    return deck + "\n".join(control)
+
+
+def bias_noise_deck(sign, bias_levels, transfers):
+    """The bias alone with its outputs held at the core's working voltages.
+
+    The held currents of ib_servo and ib_tia, each times its path's transfer to the input
+    (transfers, A/A), add into one output, so that their shared noise adds as it does in the core.
+    vcm reaches the TIA in common mode only, and ib_lpf and ib_cmp feed the loads, so those paths
+    are left out.
+    """
+    deck = biased(sign, "* model: bias noise")
+    deck += "".join(f"vhold_{node} {node} 0 dc {bias_levels[node]:.6g}\n" for node in BIAS_NODES)
+    # .noise needs an input with an AC value; its inoise is not used
+    deck += "vnoise_input noise_input 0 dc 0 ac 1\n"
+    deck += (f"hout_servo out mid vhold_ib_servo {transfers['ib_servo']:.6g}\n"
+             f"hout_tia mid 0 vhold_ib_tia {transfers['ib_tia']:.6g}\n")
+    control = [".control"] + CONTROL_HEAD + ["op"] + noise_point("v(out)", "vnoise_input", "bias_noise") + [
+        ".endc", ".end", ""]
     return deck + "\n".join(control)
 
 
@@ -334,6 +438,52 @@ def noise_groups(raw, frequency_hz=1000.0):
     return {key: 1e12 * math.sqrt(value * to_input) for key, value in groups.items()}, total
 
 
+def noise_by_block(raw, blocks, others=(), to_input=None):
+    """Noise at NOISE_HZ of the devices under each block's instance names, in pA/rtHz at the input.
+
+    blocks maps a part's name to instance names at the top of the run. Devices under others are left
+    out, and any other device fails the run. to_input refers output power to the input; by default
+    it is the run's own inoise over onoise.
+    """
+    if "onoise_spectrum" not in raw or "frequency" not in raw or len(raw["frequency"]) != 1:
+        raise decks.BenchError("noise: no one-point spectrum in the rawfile")
+    if abs(raw["frequency"][0] / NOISE_HZ - 1) > 1e-6:
+        raise decks.BenchError(f"noise: the run is at {raw['frequency'][0]:g} Hz, not {NOISE_HZ:g} Hz")
+    parts = {name: float(values[0]) for name, values in raw.items()}
+    if to_input is None:
+        if "inoise_spectrum" not in parts:
+            raise decks.BenchError("noise: no input spectrum in the rawfile")
+        to_input = parts["inoise_spectrum"] / parts["onoise_spectrum"]
+    found = dict.fromkeys(blocks, 0.0)
+    for name, value in parts.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum" or _is_part(name, parts):
+            continue
+        # onoise.m.xservo.xmb.msky130_fd_pr__nfet_01v8, onoise_r.xtia.xrb_p.rbody, onoise_rpd
+        instance = re.sub(r"^onoise(\.m\.|_r\.|_)", "", name).split(".")[0]
+        owner = [key for key, names in blocks.items() if instance.startswith(names)]
+        if owner:
+            found[owner[0]] += value
+        elif not instance.startswith(tuple(others)):
+            raise decks.BenchError(f"noise: {name} belongs to no block")
+    if not all(math.isfinite(value) and value >= 0 for value in found.values()) or not to_input > 0:
+        raise decks.BenchError("noise: a negative or non-finite share")
+    return {key: 1e12 * math.sqrt(value * to_input) for key, value in found.items()}
+
+
+def read_complex(log, label):
+    real, imaginary = read_two(log, label)
+    return complex(real, imaginary)
+
+
+def path_transfer(log, label):
+    """The transfer of a bias output's current to the input, from the run's two AC probes.
+
+    The magnitude takes the sign of the real part; at NOISE_HZ both probes are nearly in phase.
+    """
+    ratio = read_complex(log, f"{label} probe_bias") / read_complex(log, f"{label} probe_pd")
+    return math.copysign(abs(ratio), ratio.real)
+
+
 def transient_point(sign, code, tone_a, name, ref_hz, temp=None):
     """Start a whole-receiver run; temp overrides the corner's temperature."""
     step = 20e-6 * gain_search.TONE_HZ / ref_hz
@@ -381,10 +531,27 @@ def main():
         working_point = decks.values(logs["core"], "node")
         if len(working_point) != len(TIA_NODES) + len(PORT_NODES):
             raise decks.BenchError("core: TIA nodes missing from the log")
+        bias_levels = decks.values(logs["core"], "bias")
+        if len(bias_levels) != len(BIAS_NODES):
+            raise decks.BenchError("core: bias outputs missing from the log")
+        data = read_columns(sign.folder / "core_ac.txt", ["frequency", "z_re", "z_im"])
+        core = model.fit_core(data["frequency"], data["z_re"] + 1j * data["z_im"], sign.temp)
         for temp in temps:
             name = f"tia_{temp:g}"
             jobs[name] = decks.start(tia_deck(sign, code, temp, temp == sign.temp, working_point),
                                      sign.folder, name)
+
+        # noise runs of the servo, the TIA on the servo's currents, then the bias with both transfers
+        logs["servo_noise"], cpu["servo_noise"] = decks.run(
+            servo_noise_deck(sign, working_point, bias_levels, core.rf_ohm / 2), sign.folder, "servo_noise")
+        held = read_two(logs["servo_noise"], "servo held")
+        servo_a = (held[0] - DC_A, held[1] + DC_A)
+        logs["tia_noise"], cpu["tia_noise"] = decks.run(
+            tia_noise_deck(sign, code, working_point, bias_levels, servo_a), sign.folder, "tia_noise")
+        transfers = {"ib_servo": path_transfer(logs["servo_noise"], "servo"),
+                     "ib_tia": path_transfer(logs["tia_noise"], "tia")}
+        logs["bias_noise"], cpu["bias_noise"] = decks.run(
+            bias_noise_deck(sign, bias_levels, transfers), sign.folder, "bias_noise")
         for name, job in jobs.items():
             logs[name], cpu[name] = decks.finish(job)
     except decks.BenchError:
@@ -402,9 +569,7 @@ def main():
         except decks.BenchError as error:
             records_failed[name] = str(error)
 
-    # core: Rf, Cf pole and servo corner; Rf drift from the TIA's transimpedance at each temperature
-    data = read_columns(sign.folder / "core_ac.txt", ["frequency", "z_re", "z_im"])
-    core = model.fit_core(data["frequency"], data["z_re"] + 1j * data["z_im"], sign.temp)
+    # core: Rf drift from the TIA's transimpedance at each temperature
     tia_z = []
     for temp in temps:
         log = logs[f"tia_{temp:g}"]
@@ -449,10 +614,27 @@ def main():
     gain_error = model.error_pct(vout_model, vout_tran)
     errors, linearity = receiver.linearity_pct(LINEARITY_TONES_A, REF_HZ)
 
-    # noise by block at 1 kHz
+    # noise at 1 kHz: the block runs, each at the core's working point, against the whole core
+    sense = read_two(logs["servo_noise"], "servo sense")
+    if max(abs(sense[0] - working_point["tia_p"]), abs(sense[1] - working_point["tia_n"])) > 0.02 or \
+            abs(sense[0] - sense[1] - tia_dc) > 0.005:
+        raise decks.BenchError(f"servo noise run: sense inputs at {sense}, not at the core's TIA outputs")
+    inputs = read_two(logs["tia_noise"], "tia inputs")
+    outputs = read_two(logs["tia_noise"], "tia outputs")
+    if max(abs(inputs[0] - working_point["in_p"]), abs(inputs[1] - working_point["in_n"])) > 0.005 or \
+            abs(outputs[0] - outputs[1] - tia_dc) > 0.005:
+        raise decks.BenchError(f"TIA noise run: inputs {inputs} and outputs {outputs} off the core's")
+    noise_parts = noise_by_block(read_ascii_raw(sign.folder / "tia_noise.raw"),
+                                 {"tia": ("xtia",), "loads": LOAD_NAMES}, others=("xbias",))
+    noise_parts |= noise_by_block(read_ascii_raw(sign.folder / "servo_noise.raw"),
+                                  {"servo": ("xservo",)}, others=("xbias",))
+    # the bias run's output is already referred to the input
+    noise_parts |= noise_by_block(read_ascii_raw(sign.folder / "bias_noise.raw"),
+                                  {"bias": ("xbias",)}, to_input=1.0)
+    noise_model = model.root_sum(noise_parts)
     raw = read_ascii_raw(sign.folder / "noise.raw")
     groups, noise_total = noise_groups(raw)
-    noise_model = model.root_sum(groups)
+    noise_error = model.noise_error_pct(noise_parts, noise_total)
     spectrum = {"frequency": raw["frequency"], "in_pa": 1e12 * np.sqrt(raw["inoise_spectrum"])}
 
     # parameters
@@ -487,17 +669,23 @@ def main():
     print(f"transistor_vout_mv = {vout_tran * 1e3:.3f}")
     print(f"gain_error_pct = {abs(gain_error):.4g}")
     print(f"linearity_pct = {linearity:.4g}")
+    for key, value in noise_parts.items():
+        print(f"noise_{key}_pa = {value:.4g}")
     print(f"noise_model_pa = {noise_model:.4g}")
     print(f"noise_total_pa = {noise_total:.4g}")
-    for key, value in groups.items():
-        print(f"noise_{key.replace(' ', '_')}_pa = {value:.4g}")
+    print(f"noise_error_pct = {noise_error:.4g}")
+    print(f"noise_error_signed_pct = {model.error_pct(noise_model, noise_total):.4g}")
+    for key, value in transfers.items():
+        print(f"noise_transfer_{key} = {value:.4g}")
 
     checks = [{"record": "linearity", "x": TONE_A * 1e6, "unit": "kOhm",
                "run": f"model bench whole-receiver transient, {TONE_A * 1e6:g} uA on 10 uA DC at {REF_HZ:g} Hz",
                "model": vout_model / TONE_A / 1e3, "transistor": vout_tran / TONE_A / 1e3},
-              {"record": "noise", "x": 1000.0, "unit": "pA/rtHz",
-               "run": "noise analysis of the core with the photodiode model, 1 kHz, total against the root sum by block",
-               "model": noise_model, "transistor": noise_total}]
+              {"record": "noise", "x": NOISE_HZ, "unit": "pA/rtHz",
+               "run": "noise analysis of the whole core with the photodiode model and its loads, against the "
+                      "root sum of the noise analyses of the TIA, the servo and the bias, each run alone",
+               "built_from": ["tia_noise", "servo_noise", "bias_noise"], "checked_against": "core",
+               "parts_pa": noise_parts, "model": noise_model, "transistor": noise_total}]
     if RECORDS:
         cases = {"full_scale": ("linearity", FULL_SCALE_A * 1e6, REF_HZ, None, f"at {REF_HZ:g} Hz"),
                  "low_tone": ("gain_vs_frequency", 100.0, 100.0, None, "at 100 Hz"),
@@ -544,7 +732,7 @@ def main():
         "filter_dc": {"in_mv": list(sweep["vin"] * 1e3), "out_mv": list(sweep["vout"] * 1e3),
                       "out_cm_shift_mv": list(sweep["vcm_out"] * 1e3)},
         "noise": {"freq_hz": list(spectrum["frequency"]), "in_pa": list(spectrum["in_pa"]),
-                  "by_block_pa": groups},
+                  "by_block_pa": groups, "model_parts_pa": noise_parts},
         "transient": {"time_ms": list(grid * 1e3),
                       "tia_mv": list(np.interp(grid, run["time"], run["tia_p"] - run["tia_n"]) * 1e3),
                       "out_mv": list(np.interp(grid, run["time"], run["out_p"] - run["out_n"]) * 1e3)},

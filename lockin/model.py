@@ -309,6 +309,22 @@ def root_sum(contributions):
     return math.sqrt(sum(value ** 2 for value in contributions.values()))
 
 
+# The model's noise is the root sum of block runs made apart from the whole-core run it is checked
+# against. Leaving out its smallest part (the TIA, about 6% of the total at tt) must fail the check.
+NOISE_TOLERANCE_PCT = 3.0
+
+
+def noise_error_pct(parts, total):
+    """Absolute difference of the parts' root sum from the whole run's total, in percent."""
+    if not parts:
+        raise ModelError("no noise parts")
+    for name, value in {**parts, "total": total}.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ModelError(f"noise {name} = {value!r} is not a positive number")
+    return abs(root_sum(parts) - total) / total * 100
+
+
 def error_pct(model, transistor):
     if transistor == 0:
         raise ModelError("transistor figure is zero")

@@ -178,3 +178,35 @@ def test_root_sum_and_error():
         model.error_pct(1.0, 0.0)
     with pytest.raises(model.ModelError):
         model.root_sum({})
+
+
+# model noise against the whole core's total
+
+NOISE_PARTS = {"tia": 0.74, "loads": 0.013, "servo": 1.79, "bias": 1.09}
+NOISE_TOTAL = 2.216
+
+
+def test_noise_agrees_with_every_part():
+    error = model.noise_error_pct(NOISE_PARTS, NOISE_TOTAL)
+    assert error == pytest.approx(abs(math.sqrt(0.74 ** 2 + 0.013 ** 2 + 1.79 ** 2 + 1.09 ** 2) / 2.216 - 1) * 100)
+    assert error < model.NOISE_TOLERANCE_PCT
+
+
+@pytest.mark.parametrize("left_out", ["tia", "servo", "bias"])
+def test_noise_without_a_part_fails(left_out):
+    parts = {name: value for name, value in NOISE_PARTS.items() if name != left_out}
+    assert model.noise_error_pct(parts, NOISE_TOTAL) > model.NOISE_TOLERANCE_PCT
+
+
+@pytest.mark.parametrize("parts, total", [
+    ({}, NOISE_TOTAL),
+    ({**NOISE_PARTS, "bias": None}, NOISE_TOTAL),
+    ({**NOISE_PARTS, "bias": 0.0}, NOISE_TOTAL),
+    ({**NOISE_PARTS, "bias": "1.09"}, NOISE_TOTAL),
+    ({**NOISE_PARTS, "bias": float("nan")}, NOISE_TOTAL),
+    (NOISE_PARTS, 0.0),
+    (NOISE_PARTS, None),
+])
+def test_noise_refuses_missing_or_garbled_figures(parts, total):
+    with pytest.raises(model.ModelError):
+        model.noise_error_pct(parts, total)
