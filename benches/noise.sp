@@ -1,4 +1,4 @@
-* Core input-referred current noise at 1 kHz with the photodiode model
+* Core input-referred current noise at 1 kHz, 100 Hz and 2 kHz with the photodiode model
 
 .include core_fixture.sp
 
@@ -31,5 +31,13 @@ let in_pa = 1e12*sqrt(inoise_spectrum)
 let bias_pa = 1e12*sqrt(bias2*to_input)
 echo "in_pa = $&in_pa"
 echo "bias_pa = $&bias_pa"
+
+* the band's ends, each a run of its own so that the 1 kHz figures above stay as they were
+noise v(tia_p,tia_n) ipd lin 1 100 100 1
+let in_100_pa = 1e12*sqrt(inoise_spectrum)
+echo "in_100_pa = $&in_100_pa"
+noise v(tia_p,tia_n) ipd lin 1 2k 2k 1
+let in_2k_pa = 1e12*sqrt(inoise_spectrum)
+echo "in_2k_pa = $&in_2k_pa"
 .endc
 .end
