@@ -1,4 +1,4 @@
-* Core input-referred current noise at 1 kHz by contributor, on the core schematic
+* Core input-referred current noise at 1 kHz and 100 Hz by contributor, on the core schematic
 
 .include core_fixture.sp
 
@@ -9,7 +9,8 @@ xdut vdd 0 in_p in_n tia_p tia_n tia_p tia_n tia_p tia_n vcm ib_tia ib_servo gai
 
 .control
 set sqrnoise
-noise v(tia_p,tia_n) ipd lin 1 1k 1k 1
+* two points, 100 Hz and 1 kHz
+noise v(tia_p,tia_n) ipd lin 2 100 1k 1
 setplot noise1
 let to_input = inoise_spectrum/onoise_spectrum
 
@@ -31,7 +32,11 @@ foreach dev xrtail1.rbody xrtail1.rhead xrtail2.rbody xrtail2.rhead xrtail3.rbod
   let src2 = src2 + onoise_r.xdut.xservo.$dev
 end
 
-* servo integrator
+* servo integrator, with its output branches of about 100 pA on their own as well
+let branch2 = 0
+foreach dev xmno_p.msky130_fd_pr__nfet_01v8 xmnk_p.msky130_fd_pr__nfet_01v8 xmno_n.msky130_fd_pr__nfet_01v8 xmnk_n.msky130_fd_pr__nfet_01v8 xmcm_p.msky130_fd_pr__pfet_01v8_lvt xmpk_p.msky130_fd_pr__pfet_01v8_lvt xmcm_n.msky130_fd_pr__pfet_01v8_lvt xmpk_n.msky130_fd_pr__pfet_01v8_lvt
+  let branch2 = branch2 + onoise.m.xdut.xservo.$dev
+end
 let int2 = 0
 foreach dev xmi_p.msky130_fd_pr__nfet_01v8_lvt xmi_n.msky130_fd_pr__nfet_01v8_lvt
   let int2 = int2 + onoise.m.xdut.xservo.$dev
@@ -59,19 +64,49 @@ foreach dev xrs.rbody xrs.rhead xrt1.rbody xrt1.rhead xrt2.rbody xrt2.rhead xrt3
 end
 
 * the rest is the op amp, its switches and the mixer and filter load
-let in_pa = 1e12*sqrt(inoise_spectrum)
-let rf_pa = 1e12*sqrt(rf2*to_input)
-let servo_src_pa = 1e12*sqrt(src2*to_input)
-let servo_int_pa = 1e12*sqrt(int2*to_input)
-let bias_pa = 1e12*sqrt(bias2*to_input)
-let tia_pa = 1e12*sqrt((onoise_spectrum - rf2 - src2 - int2 - bias2)*to_input)
-let servo_pa = 1e12*sqrt((src2 + int2)*to_input)
+let in_v = 1e12*sqrt(inoise_spectrum)
+let rf_v = 1e12*sqrt(rf2*to_input)
+let servo_src_v = 1e12*sqrt(src2*to_input)
+let servo_int_v = 1e12*sqrt(int2*to_input)
+let servo_branch_v = 1e12*sqrt(branch2*to_input)
+let bias_v = 1e12*sqrt(bias2*to_input)
+let tia_v = 1e12*sqrt((onoise_spectrum - rf2 - src2 - int2 - bias2)*to_input)
+let servo_v = 1e12*sqrt((src2 + int2)*to_input)
+
+* 1 kHz
+let in_pa = in_v[1]
+let rf_pa = rf_v[1]
+let tia_pa = tia_v[1]
+let servo_pa = servo_v[1]
+let servo_src_pa = servo_src_v[1]
+let servo_int_pa = servo_int_v[1]
+let servo_branch_pa = servo_branch_v[1]
+let bias_pa = bias_v[1]
 echo "in_pa = $&in_pa"
 echo "rf_pa = $&rf_pa"
 echo "tia_pa = $&tia_pa"
 echo "servo_pa = $&servo_pa"
 echo "servo_src_pa = $&servo_src_pa"
 echo "servo_int_pa = $&servo_int_pa"
+echo "servo_branch_pa = $&servo_branch_pa"
 echo "bias_pa = $&bias_pa"
+
+* 100 Hz
+let in_100_pa = in_v[0]
+let rf_100_pa = rf_v[0]
+let tia_100_pa = tia_v[0]
+let servo_100_pa = servo_v[0]
+let servo_src_100_pa = servo_src_v[0]
+let servo_int_100_pa = servo_int_v[0]
+let servo_branch_100_pa = servo_branch_v[0]
+let bias_100_pa = bias_v[0]
+echo "in_100_pa = $&in_100_pa"
+echo "rf_100_pa = $&rf_100_pa"
+echo "tia_100_pa = $&tia_100_pa"
+echo "servo_100_pa = $&servo_100_pa"
+echo "servo_src_100_pa = $&servo_src_100_pa"
+echo "servo_int_100_pa = $&servo_int_100_pa"
+echo "servo_branch_100_pa = $&servo_branch_100_pa"
+echo "bias_100_pa = $&bias_100_pa"
 .endc
 .end
