@@ -85,6 +85,10 @@ OUTSIDE_CI = ["mismatch", "recovery", "powerup"]
 HELD_FIGURES = [("trimmed_signed_mv", "trim deck"), ("held_100hz_mv", "held at 100 Hz"),
                 ("held_1000hz_mv", "held at 1 kHz"), ("held_2000hz_mv", "held at 2 kHz")]
 STARTUP_FIGURE = re.compile(r"^t_(\w+)_us$")
+NOISE_FIGURE = "noise.in_pa"
+NOISE_POINTS = [("in_100_pa", "100 Hz"), ("in_pa", "1 kHz"), ("in_2k_pa", "2 kHz")]
+MODEL_NOISE_FIGURE = "model.noise_error_pct"
+MODEL_NOISE_PARTS = [("tia", "TIA"), ("loads", "Loads"), ("servo", "Servo"), ("bias", "Bias")]
 PULSE_FIGURE = "recovery_pulse.pulse_recovery_ms"
 
 
@@ -408,6 +412,15 @@ def check_record(record, corner, path):
             raise DatasheetError(f"{path}: check {index + 1} is marked failed but has a figure or no reason")
         for key in ("x", "model") if failed is not None else ("x", "model", "transistor"):
             finite(check[key], f"{path}: check {index + 1} {key}")
+    noise = [check for check in record["checks"] if check["record"] == "noise"]
+    if len(noise) != 1:
+        raise DatasheetError(f"{path}: {len(noise)} checks of the model's noise, expected one")
+    parts = noise[0].get("parts_pa")
+    if not isinstance(parts, dict) or sorted(parts) != sorted(name for name, _ in MODEL_NOISE_PARTS):
+        raise DatasheetError(f"{path}: the noise check's parts_pa are not "
+                             + ", ".join(name for name, _ in MODEL_NOISE_PARTS))
+    for name, value in parts.items():
+        finite(value, f"{path}: noise part {name}")
     return record
 
 
@@ -459,7 +472,30 @@ def checks_table(records, curve, axis_label):
             + table(["Corner", "Transistor run", axis_label, "Model", "Transistors", "Unit", "Difference (%)"], rows))
 
 
-def model_section(commit, records, plots):
+def model_noise_text(records, row):
+    """The model's noise at 1 kHz, part by part, against the whole core's noise run."""
+    text = heading("Noise built from the blocks", "~")
+    text += ("The model's input noise at 1 kHz is the root sum of separate .noise runs, each at the "
+             "core's working point and each counting its own devices only. The TIA runs alone with the "
+             "photodiode model and its mixer and filter load, with ideal DC sources in place of the servo, "
+             "and the loads part holds the photodiode's resistors, the mixer, the filter and the logic "
+             "inputs of that run. The servo "
+             "runs with its inputs held by voltage sources, and its noise is the difference of their "
+             "currents. The bias runs with its outputs held, and the noise currents of ib_servo and ib_tia "
+             "are taken to the input through the transfers that the servo and TIA runs measure. The sum is "
+             "checked against the .noise total of the whole core, which none of these runs took part in, "
+             f"and the row {row['name']} holds the difference to at most {row['max']:g} %.\n\n")
+    rows = []
+    for corner, record in records.items():
+        check = next(check for check in record["checks"] if check["record"] == "noise")
+        rows.append([corner] + [number(check["parts_pa"][name]) for name, _ in MODEL_NOISE_PARTS]
+                    + [number(check["model"]), number(check["transistor"]),
+                       f"{100 * (check['model'] - check['transistor']) / check['transistor']:+.2f}"])
+    return text + table(["Corner"] + [f"{label} (pA/rtHz)" for _, label in MODEL_NOISE_PARTS]
+                        + ["Model (pA/rtHz)", "Whole core (pA/rtHz)", "Difference (%)"], rows)
+
+
+def model_section(commit, records, plots, row):
     text = heading("Model", "-")
     text += (f"The error-and-noise model takes its parameters from block simulations at each corner and is "
              f"checked against transistor runs at the same corner. The records come from ``make model`` on "
@@ -492,6 +528,7 @@ def model_section(commit, records, plots):
         text += body + "\n" + shown + checks_table(records, curve, axis_label.split(" (")[0])
         if plots and curve in IMAGES:
             text += "\n" + figure_text(*IMAGES[curve])
+    text += "\n" + model_noise_text(records, row)
     if plots:
         name, caption = IMAGES["transient"]
         text += "\n" + heading("Whole-receiver transient", "~")
@@ -672,6 +709,32 @@ def startup_section(receiver):
              f"{limit_text(row.get('min'), row.get('max'))} {row.get('unit', 'us')}. The times below come "
              f"from the sign-off run ({receiver.name} on commit {receiver.commit}).\n\n")
     text += table(["Node"] + [f"{corner} (us)" for corner in receiver.corners], rows)
+    return text + "\n"
+
+
+def noise_section(receiver):
+    row = next((row for row in receiver.rows if row["figure"] == NOISE_FIGURE), None)
+    if row is None:
+        raise DatasheetError(f"the configuration {receiver.path} has no row on {NOISE_FIGURE}")
+    bench = NOISE_FIGURE.split(".")[0]
+    rows = []
+    for corner in receiver.corners:
+        path = need(receiver.run / "spec" / bench / corner / "run.log", f"the {bench} log at {corner}")
+        found = tables.figures(path.read_text())
+        absent = [name for name, _ in NOISE_POINTS if name not in found]
+        if absent:
+            raise DatasheetError(f"{path}: the log has no {', '.join(absent)}")
+        rows.append([corner] + [number(found[name]) for name, _ in NOISE_POINTS])
+    text = heading("Input noise", "-")
+    text += (f"The bench {bench} runs a .noise analysis of the core ({receiver.tag(row)}) with the photodiode "
+             "model, 10 uA of DC and the mixer and filter as its load, and refers the noise to the "
+             "photodiode current. It is an estimate, because ngspice has no periodic noise analysis. The row "
+             f"{row['name']} judges the 1 kHz figure against {limit_text(row.get('min'), row.get('max'))} "
+             f"{row.get('unit', 'pA/rtHz')}. The ends of the band, 100 Hz and 2 kHz, are given without a "
+             "limit. Towards 100 Hz the servo's integrator takes over, and the design note Core noise "
+             "(section Noise at 100 Hz) splits that figure by device. The figures come from the sign-off "
+             f"run ({receiver.name} on commit {receiver.commit}).\n\n")
+    text += table(["Corner"] + [f"{label} ({row.get('unit', 'pA/rtHz')})" for _, label in NOISE_POINTS], rows)
     return text + "\n"
 
 
@@ -872,6 +935,7 @@ def document(root, build, out, model=True, plots=True, without=()):
     else:
         text += mismatch_section(build, receiver)
     text += startup_section(receiver)
+    text += noise_section(receiver)
     if "powerup" in without:
         text += left_out("Power-up", "make powerup")
     else:
@@ -884,7 +948,10 @@ def document(root, build, out, model=True, plots=True, without=()):
     records = {}
     if model:
         commit, records = read_records(build, receiver.corners)
-        text += model_section(commit, records, plots)
+        row = next((row for row in receiver.rows if row["figure"] == MODEL_NOISE_FIGURE), None)
+        if row is None:
+            raise DatasheetError(f"the configuration {receiver.path} has no row on {MODEL_NOISE_FIGURE}")
+        text += model_section(commit, records, plots, row)
     else:
         text += heading("Model", "-")
         text += ("The model records were left out of this build, so the records, their plots and their "

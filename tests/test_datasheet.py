@@ -90,6 +90,30 @@ def test_model_records_and_checks_are_tabled(build, capsys):
     assert "+0.82" in text
 
 
+def test_model_noise_is_tabled_part_by_part(build, capsys):
+    _, text, _ = make(build, capsys)
+    body = section(text, "Noise built from the blocks")
+    assert table_line(body, "tt") == ["tt", "0.74", "0.013", "1.79", "1.09", "2.22", "2.216", "+0.18"]
+    assert table_line(body, "ff_hot")[-1] == "-0.50"
+    assert "model_noise_agreement holds the difference to at most 3 %" in " ".join(body.split())
+
+
+@pytest.mark.parametrize("damage", [
+    lambda checks: checks.pop(),
+    lambda checks: checks[-1]["parts_pa"].pop("bias"),
+    lambda checks: checks[-1]["parts_pa"].update(servo="loud"),
+    lambda checks: checks.append(dict(checks[-1])),
+])
+def test_a_garbled_noise_check_fails(build, capsys, damage):
+    path = build / "model" / "run" / "spec" / "model" / "ff_hot" / "model_records.json"
+    record = json.loads(path.read_text())
+    damage(record["checks"])
+    path.write_text(json.dumps(record))
+    status, text, errors = make(build, capsys)
+    assert status == 1 and text == ""
+    assert "ff_hot" in errors and "noise" in errors
+
+
 def test_a_schematic_core_is_not_tagged_extracted(build, capsys):
     netlists = build / "signoff" / "lockin" / "netlists"
     (netlists / "core.spice").rename(netlists / "core.schematic.spice")
@@ -255,7 +279,7 @@ def edit(path, old, new):
 
 def test_new_sections_sit_between_the_results_and_the_model(build, capsys):
     _, text, _ = make(build, capsys)
-    order = ["Results", "Trimmed offset at the slow and fast corners", "Bias start-up", "Power-up",
+    order = ["Results", "Trimmed offset at the slow and fast corners", "Bias start-up", "Input noise", "Power-up",
              "Overload recovery", "Model"]
     lines = text.splitlines()
     assert [lines.index(title) for title in order] == sorted(lines.index(title) for title in order)
@@ -321,6 +345,17 @@ def test_slowest_in_any_order(times, expected):
     assert datasheet.slowest(times) == expected
 
 
+def test_input_noise_at_the_band_ends_and_centre(build, capsys):
+    _, text, _ = make(build, capsys)
+    body = section(text, "Input noise")
+    assert table_line(body, "tt") == ["tt", "9.5", "2.2", "1.8"]
+    assert table_line(body, "ss_cold") == ["ss_cold", "12.1", "2.6", "2.1"]
+    assert table_line(body, "ff_hot") == ["ff_hot", "8.2", "2", "1.7"]
+    flat = " ".join(body.split())
+    assert "core (extracted)" in flat and "input_noise judges the 1 kHz figure against at most 3" in flat
+    assert "lockin on commit abc1234" in flat
+
+
 def test_power_up_settling(build, capsys):
     _, text, _ = make(build, capsys)
     body = section(text, "Power-up")
@@ -356,6 +391,7 @@ def test_a_slow_pulse_is_missed(build, capsys):
     ("mismatch/held_ss_cold/spec/offset_held/ss_cold_sample_9", "ss_cold_sample_9"),
     ("mismatch/held_ff_hot/spec/offset_held/ff_hot_sample_4/command.log", "ff_hot_sample_4"),
     ("signoff/lockin/spec/bias_startup/ff_hot/run.log", "ff_hot/run.log"),
+    ("signoff/lockin/spec/noise/ss_cold/run.log", "noise/ss_cold/run.log"),
     ("recovery/run.commit", "run.commit"),
     ("recovery/run/spec/recovery_overload/ss_cold", "recovery_overload/ss_cold"),
     ("powerup/run", "powerup/run"),
@@ -375,6 +411,8 @@ def test_a_missing_outside_run_fails(build, capsys, missing, named):
     ("mismatch/step_ff_hot/spec/lpf_gain/ff_hot/run.log", "lsb_mv", "no DAC step at ff_hot"),
     ("signoff/lockin/spec/bias_startup/tt/run.log", "t_vbp_us", "t_vbp_us"),
     ("signoff/lockin/spec/bias_startup/tt/run.log", "t_us", "no t_us"),
+    ("signoff/lockin/spec/noise/ff_hot/run.log", "in_100_pa", "in_100_pa"),
+    ("signoff/lockin/spec/noise/tt/run.log", "in_2k_pa", "in_2k_pa"),
     ("recovery/run/spec/recovery_dc_step/ff_hot/command.log", "dc_step_recovery_ms", "dc_step_recovery_ms"),
     ("powerup/run/spec/receiver_powerup/ss_cold/command.log", "dc10_out_settle_ms", "dc10_out_settle_ms"),
 ])

@@ -56,6 +56,13 @@ unit = "deg"
 about = "TIA phase margin"
 
 [[spec]]
+name = "input_noise"
+figure = "noise.in_pa"
+max = 3
+unit = "pA/rtHz"
+about = "Input noise at 1 kHz"
+
+[[spec]]
 name = "bias_startup"
 figure = "bias_startup.t_us"
 max = 50

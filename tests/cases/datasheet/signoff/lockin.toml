@@ -19,6 +19,10 @@ name = "tia_loop"
 deck = "benches/tia_loop.sp"
 
 [[bench]]
+name = "noise"
+deck = "benches/noise.sp"
+
+[[bench]]
 name = "bias_startup"
 deck = "benches/bias_startup.sp"
 
@@ -38,3 +42,10 @@ figure = "recovery_pulse.pulse_recovery_ms"
 max = 139
 unit = "ms"
 about = "Recovery after a light pulse"
+
+[[spec]]
+name = "model_noise_agreement"
+figure = "model.noise_error_pct"
+max = 3
+unit = "%"
+about = "Model noise from the blocks against the whole core"
