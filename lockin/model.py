@@ -310,8 +310,10 @@ def root_sum(contributions):
 
 
 # The model's noise is the root sum of block runs made apart from the whole-core run it is checked
-# against. Leaving out its smallest part (the TIA, about 6% of the total at tt) must fail the check.
-NOISE_TOLERANCE_PCT = 3.0
+# against. With every part the model bench read at most 0.9% (ff_hot, where the parts' schematics and
+# the extracted core differ most), and leaving out the TIA there gives 4.0%, the least of any part
+# that matters. The signoff row model_noise_agreement holds the same limit.
+NOISE_TOLERANCE_PCT = 2.0
 
 
 def noise_error_pct(parts, total):

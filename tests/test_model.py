@@ -180,22 +180,26 @@ def test_root_sum_and_error():
         model.root_sum({})
 
 
-# model noise against the whole core's total
+# model noise against the whole core's total, with the model bench's figures at tt and ff_hot
 
 NOISE_PARTS = {"tia": 0.74, "loads": 0.013, "servo": 1.79, "bias": 1.09}
 NOISE_TOTAL = 2.216
+FF_HOT_PARTS = {"tia": 0.7819, "loads": 0.01406, "servo": 2.278, "bias": 0.8312}
+FF_HOT_TOTAL = 2.525
 
 
-def test_noise_agrees_with_every_part():
-    error = model.noise_error_pct(NOISE_PARTS, NOISE_TOTAL)
-    assert error == pytest.approx(abs(math.sqrt(0.74 ** 2 + 0.013 ** 2 + 1.79 ** 2 + 1.09 ** 2) / 2.216 - 1) * 100)
+@pytest.mark.parametrize("parts, total", [(NOISE_PARTS, NOISE_TOTAL), (FF_HOT_PARTS, FF_HOT_TOTAL)])
+def test_noise_agrees_with_every_part(parts, total):
+    error = model.noise_error_pct(parts, total)
+    assert error == pytest.approx(abs(math.sqrt(sum(value ** 2 for value in parts.values())) / total - 1) * 100)
     assert error < model.NOISE_TOLERANCE_PCT
 
 
+@pytest.mark.parametrize("parts, total", [(NOISE_PARTS, NOISE_TOTAL), (FF_HOT_PARTS, FF_HOT_TOTAL)])
 @pytest.mark.parametrize("left_out", ["tia", "servo", "bias"])
-def test_noise_without_a_part_fails(left_out):
-    parts = {name: value for name, value in NOISE_PARTS.items() if name != left_out}
-    assert model.noise_error_pct(parts, NOISE_TOTAL) > model.NOISE_TOLERANCE_PCT
+def test_noise_without_a_part_fails(parts, total, left_out):
+    kept = {name: value for name, value in parts.items() if name != left_out}
+    assert model.noise_error_pct(kept, total) > model.NOISE_TOLERANCE_PCT
 
 
 @pytest.mark.parametrize("parts, total", [

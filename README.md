@@ -97,7 +97,7 @@ scale in at most 54 ms after a DC step from 0 to 10 uA, 34 ms after 40 uA for 20
 after the light pulse. `make crossings` (doc/crossings.rst) is from 2082263, before the current
 filter bias and DAC reference, and the tt half of `make mismatch` (doc/mismatch.rst) is from
 faf9781. Both are listed in `signoff/pending`, which `make test` prints, with the uneven gain
-steps, the model's noise comparison and the CPU time of CI.
+steps and the CPU time of CI.
 
 ## Sign-off
 
