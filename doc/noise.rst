@@ -34,7 +34,7 @@ Contributor (pA/rtHz)              tt 100 Hz  tt 1 kHz  ss_cold 100 Hz  ss_cold 
 Total                              9.78       2.22      7.59            2.30           15.94          2.59
 Feedback resistors                 0.46       0.46      0.40            0.40           0.53           0.53
 TIA op amp and the rest            2.09       0.59      1.76            0.50           2.64           0.73
-Servo sources, pair and tail      3.89       1.57      3.71            1.52           4.37           1.75
+Servo sources, pair and tail       3.89       1.57      3.71            1.52           4.37           1.75
 Servo integrator                   8.38       0.84      5.62            0.56           14.97          1.46
 Integrator output branches         8.11       0.82      5.28            0.53           14.63          1.44
 Bias                               2.36       1.09      3.00            1.49           1.90           0.83
