@@ -109,6 +109,9 @@ ff_hot   0.782          0.014            2.278            0.831           2.548 
 The parts come from the schematics and the whole core from its extraction, and much of the
 difference lies between the two. At 1 kHz and gain code 14, the schematic in the noise_parts runs
 above reads 0.4%, -0.3% and 1.3% off the extraction in the noise runs at tt, ss_cold and ff_hot.
+With the core's schematic in the whole-core run as well (``signoff sim signoff/lockin.toml model
+--schematic --corner ff_hot`` on commit 6bb44a2), the whole core reads 2.559 pA/rtHz at ff_hot and
+the difference is -0.44% instead of +0.89%.
 Leaving out one part moves the sum much further. From the model runs above:
 
 ==========  ========  =============  ============
