@@ -309,6 +309,24 @@ def root_sum(contributions):
     return math.sqrt(sum(value ** 2 for value in contributions.values()))
 
 
+# The model's noise is the root sum of block runs made apart from the whole-core run it is checked
+# against. With every part the model bench read at most 0.9% (ff_hot, where the parts' schematics and
+# the extracted core differ most), and leaving out the TIA there gives 4.0%, the least of any part
+# that matters. The signoff row model_noise_agreement holds the same limit.
+NOISE_TOLERANCE_PCT = 2.0
+
+
+def noise_error_pct(parts, total):
+    """Absolute difference of the parts' root sum from the whole run's total, in percent."""
+    if not parts:
+        raise ModelError("no noise parts")
+    for name, value in {**parts, "total": total}.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ModelError(f"noise {name} = {value!r} is not a positive number")
+    return abs(root_sum(parts) - total) / total * 100
+
+
 def error_pct(model, transistor):
     if transistor == 0:
         raise ModelError("transistor figure is zero")
