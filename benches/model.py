@@ -21,6 +21,9 @@ TONE_A = 1e-6
 FULL_SCALE_A = 5e-6
 STOP_S = 0.150
 SETTLE_S = 0.070
+# the tone run of the gain check ends where the receiver bench reads its output; the records' runs
+# keep 150 ms, as the 100 Hz one needs
+TONE_STOP_S = 0.110
 MAX_STEP_S = 20e-6 * gain_search.TONE_HZ / REF_HZ
 DRIFT_TEMPS = (-20.0, 27.0, 85.0)
 RECORD_TONES_HZ = np.geomspace(100, 2000, 14)
@@ -484,10 +487,10 @@ def path_transfer(log, label):
     return math.copysign(abs(ratio), ratio.real)
 
 
-def transient_point(sign, code, tone_a, name, ref_hz, temp=None):
+def transient_point(sign, code, tone_a, name, ref_hz, temp=None, stop_s=STOP_S):
     """Start a whole-receiver run; temp overrides the corner's temperature."""
     step = 20e-6 * gain_search.TONE_HZ / ref_hz
-    deck = decks.receiver_transient(sign, code, tone_a, DC_A, name, ref_hz, step, STOP_S)
+    deck = decks.receiver_transient(sign, code, tone_a, DC_A, name, ref_hz, step, stop_s)
     if temp is not None:
         deck = deck.replace(f".include {sign.netlist}", f".temp {temp}\n.include {sign.netlist}", 1)
     return decks.start(deck, sign.folder, name)
@@ -517,7 +520,7 @@ def main():
     jobs["unit"] = decks.start(unit_deck(sign), sign.folder, "unit")
     jobs["filter"] = decks.start(filter_deck(sign), sign.folder, "filter")
     jobs["mixer"] = decks.start(mixer_deck(sign), sign.folder, "mixer")
-    jobs["tone"] = transient_point(sign, code, TONE_A, "tone", REF_HZ)
+    jobs["tone"] = transient_point(sign, code, TONE_A, "tone", REF_HZ, stop_s=TONE_STOP_S)
     records_jobs = {}
     if RECORDS:
         other_temp = 85.0 if sign.temp < 50 else -20.0
@@ -709,7 +712,7 @@ def main():
             checks.append(check)
 
     # records
-    grid = np.arange(0.0, STOP_S, 50e-6)
+    grid = np.arange(0.0, TONE_STOP_S, 50e-6)
     records = {
         "corner": sign.corner, "process": os.environ.get("SIGNOFF_PROCESS", ""), "vdd": sign.vdd,
         "temp": sign.temp, "gain_code": code,

@@ -13,7 +13,10 @@ from lockin import decks, demod, gain_search  # noqa: E402
 REF_HZ = float(os.environ.get("SIGNOFF_TONE_HZ", gain_search.TONE_HZ))
 TONE_A = 1e-6
 DC_A = gain_search.DC_A
+# The in-phase run goes on to 150 ms for the servo's settling, which tia_dc_mv fits over 70 to
+# 150 ms. The output is read over 70 to 110 ms in every run, so the other two end there.
 STOP_S = 0.150
+SHORT_STOP_S = 0.110
 SETTLE_S = 0.070
 FULL_SCALE_V = 0.5
 # 20 us steps at most at 1 kHz: the trapezoidal integration of the rectified tone reads about
@@ -41,7 +44,8 @@ def main():
     runs = {"in_phase": (DC_A, TONE_A), "inverted": (DC_A, -TONE_A), "no_dc": (0.0, TONE_A)}
     jobs = {}
     for name, (dc_a, tone_a) in runs.items():
-        deck = decks.receiver_transient(sign, code, tone_a, dc_a, name, REF_HZ, MAX_STEP_S, STOP_S)
+        stop_s = STOP_S if name == "in_phase" else SHORT_STOP_S
+        deck = decks.receiver_transient(sign, code, tone_a, dc_a, name, REF_HZ, MAX_STEP_S, stop_s)
         jobs[name] = decks.start(deck, sign.folder, name)
     vout = {}
     for name, job in jobs.items():
@@ -51,7 +55,9 @@ def main():
                                  ["time", "out_p", "out_n", "tia_p", "tia_n", "idd", "ipd"])
         ipd_dc, _ = demod.check_stimulus(data["time"], data["ipd"], REF_HZ, SETTLE_S, *runs[name])
         print(f"ipd_{name}_ua = {ipd_dc * 1e6:.4f}")
-        vout[name] = demod.period_mean(data["time"], data["out_p"] - data["out_n"], REF_HZ, SETTLE_S)
+        window = data["time"] <= SHORT_STOP_S + 1e-9
+        vout[name] = demod.period_mean(data["time"][window], (data["out_p"] - data["out_n"])[window],
+                                       REF_HZ, SETTLE_S)
         if name == "in_phase":
             tia = data["tia_p"] - data["tia_n"]
             tia_window = demod.period_mean(data["time"], tia, REF_HZ, SETTLE_S)
