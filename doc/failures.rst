@@ -135,11 +135,21 @@ Gain steps uneven from the trim switches
    in each segment, however short. At 27 C and 1.8 V the bits read 0.83, 1.80, 3.75, 7.68 and
    15.53 kOhm at tt, so the code 15 to 16 step was 1.9% of the gain and code 0 to 1 was 1.1%. The
    switch resistance also moves with the MOS corner and the poly with the resistor corner, which
-   took the carry step to 2.2% at ss_cold. Lengths alone, fitted at the three corners, could not
-   bring every step inside 1.25 +- 0.25%. Each higher bit's switch is now half the width of the
-   one below (bit 0 keeps W 40 and 80, bit 4 has W 2.5 and 5), so the on-resistance scales with
-   the segment, and the segments were refitted to 5.74 to 110.79 um with the base string at
-   90.50 um. The steps are binary within 0.3% at each corner.
+   took the carry step to 2.2% at ss_cold. Lengths alone, fitted at the three corners, left the
+   steps at 1.01 to 1.49%, with no margin at ss_cold or ff_hot. Each bit's switch is now half the
+   width of the one below, so the on-resistance scales with the segment and the steps stay binary,
+   and the segments were refitted.
+
+Narrow trim switches made the gain follow the supply
+   The first scaled switches kept W 40 and 80 for bit 0, so bit 4 had W 2.5 and 5. Near mid-rail at
+   1.62 V both of its devices are weak, and at ss the closed switches at code 4 added about 1.5 kOhm
+   a side from 27 C and 1.8 V to -20 C and 1.62 V. The receiver's gain at ss_cold rose 2.9% above
+   its trimmed value (101.7 kOhm) where the equal switches had let it fall 1.2%, and at ss, 85 C and
+   1.62 V a code 4 part rose 5.3% against 3.7%. The switches were made four times wider (bit 0 W 160
+   and 320, bit 4 W 10 and 20), and the segments were refitted to 5.07 to 99.89 um with the base
+   string at 95.85 um. The code 4 transimpedance at ss now moves by -0.4% to -20 C and 1.62 V and by
+   +3.9% to 85 C and 1.62 V (schematic, gain-search deck), against -1.2% and +3.7% with the equal
+   switches.
 
 Filter
 ------

@@ -173,8 +173,10 @@ servo_res = single(*(S + name for name in ("xrps_p", "xrps_n", "xrst_p", "xrst_n
 # gain-trim switches and their inverters
 trim_p, trim_n = [], []
 for bit in range(5):
-    trim_p += fet(T + f"xt{bit}pp", 1, max(1, 4 >> bit)) + fet(T + f"xt{bit}pn", 1, max(1, 4 >> bit))
-    trim_n += fet(T + f"xt{bit}np", 1, max(1, 2 >> bit)) + fet(T + f"xt{bit}nn", 1, max(1, 2 >> bit))
+    # fingers of at most 20 um, as the switches halve from bit to bit
+    for side in "pn":
+        trim_p += fet(T + f"xt{bit}p{side}", 1, max(1, round(DEVICES[T + f"xt{bit}p{side}"]["w"] / 20)))
+        trim_n += fet(T + f"xt{bit}n{side}", 1, max(1, round(DEVICES[T + f"xt{bit}n{side}"]["w"] / 20)))
 inverters_p = [unit for bit in range(5) for unit in fet(T + f"xi{bit}p")]
 inverters_n = [unit for bit in range(5) for unit in fet(T + f"xi{bit}n")]
 
