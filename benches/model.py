@@ -160,7 +160,19 @@ def tia_deck(sign, code, temp, sweep, working_point):
 # Model noise, block by block. Each run keeps the core's working point and counts the noise of its
 # own block's devices only, so that no device is counted twice; all of them are read at NOISE_HZ.
 NOISE_HZ = 1000.0
-LOAD_NAMES = ("xmixer", "xlpf", "xdcmp", "rpd", "rsa", "rsk", "rgt", "rfd", "rref")
+LOAD_NAMES = ("xdcmp", "rpd", "rsa", "rsk", "rgt")
+
+# The TIA run takes capacitors for the mixer and filter. With the real blocks, whose noise reached
+# the input at 0.013 pA/rtHz, each of its four operating points needed gmin stepping, and the run took
+# 14 to 43 CPU-s a corner against 0.3 s; the TIA's transimpedance moved by less than 0.001%.
+TIA_NOISE_LOADS = """\
+* mixer switches and filter input gates, comparator tail diodes on ib_cmp
+cload_p tia_p 0 12p
+cload_n tia_n 0 12p
+xdcmp1 ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdcmp2 ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cw_vcm vcm 0 60f
+"""
 
 
 def noise_probe(name, node):
@@ -210,7 +222,7 @@ def servo_noise_deck(sign, working_point, bias_levels, rf_ohm):
 
 
 def tia_noise_deck(sign, code, working_point, bias_levels, servo_a):
-    """The TIA alone with the photodiode model and its mixer and filter load.
+    """The TIA alone with the photodiode model, loaded as the gain search loads it.
 
     Ideal DC sources put the servo's currents (servo_a, into in_p and in_n, from the servo run) on the
     inputs, so the lift current through the feedback resistors is the core's.
@@ -222,10 +234,9 @@ def tia_noise_deck(sign, code, working_point, bias_levels, servo_a):
     deck += f"vhold_ib_servo ib_servo 0 dc {bias_levels['ib_servo']:.6g}\n"
     deck += noise_probe("probe_bias", "ib_tia")
     deck += decks.code_sources("gt", code, [f"gain_trim{bit}" for bit in range(5)])
-    deck += filter_inputs()
     deck += ("xtia vdd 0 in_p in_n tia_p tia_n tia_p tia_n vcm ib_tia"
              " gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 tia\n")
-    deck += CORE_LOADS
+    deck += TIA_NOISE_LOADS
     deck += ".nodeset " + " ".join(
         f"v({node if node in PORT_NODES else 'xtia.' + node})={value:.6g}"
         for node, value in working_point.items()) + "\n"

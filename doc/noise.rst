@@ -74,10 +74,12 @@ and holds the root sum against the .noise total of the whole core, which is a fo
 counts only its own block's devices, found by instance name, so that no device is counted twice.
 
 TIA
-   The TIA schematic runs alone with the photodiode model and the mixer and filter load. Ideal DC
-   sources put the servo's currents on its inputs, as the servo run measures them, so that the lift
-   current of a few microamperes still flows through the feedback resistors. The loads part holds
-   the photodiode's resistors, the mixer, the filter and the logic inputs of this run.
+   The TIA schematic runs alone with the photodiode model, loaded by 12 pF a side for the mixer and
+   filter as in the gain search. Ideal DC sources put the servo's currents on its inputs, as the
+   servo run measures them, so that the lift current of a few microamperes still flows through the
+   feedback resistors. The loads part holds the photodiode's resistors and the logic inputs of this
+   run. With the real mixer and filter the run took up to 43 CPU-s a corner for 0.013 pA/rtHz of
+   their noise.
 
 Servo
    The servo schematic runs with in_p and in_n held by voltage sources at the core's working
