@@ -524,7 +524,7 @@ def main():
     code = trim["code"]
     print(f"gain_code = {code}")
 
-    # block simulations at the corner, the whole-receiver run beside them
+    # block simulations at the corner and the whole-receiver run, one after another
     temps = sorted(set(DRIFT_TEMPS) | {sign.temp})
     core_job = decks.start(core_deck(sign, code), sign.folder, "core")
     jobs = {}
@@ -539,42 +539,35 @@ def main():
         records_jobs["low_tone"] = transient_point(sign, code, 1e-6, "low_tone", 100.0)
         records_jobs["other_temp"] = transient_point(sign, code, 1e-6, "other_temp", REF_HZ, temp=other_temp)
     logs, cpu = {}, {"trim": trim["cpu_s"]}
-    try:
-        # the TIA decks start from the core's operating point
-        logs["core"], cpu["core"] = decks.finish(core_job)
-        working_point = decks.values(logs["core"], "node")
-        if len(working_point) != len(TIA_NODES) + len(PORT_NODES):
-            raise decks.BenchError("core: TIA nodes missing from the log")
-        bias_levels = decks.values(logs["core"], "bias")
-        if len(bias_levels) != len(BIAS_NODES):
-            raise decks.BenchError("core: bias outputs missing from the log")
-        data = read_columns(sign.folder / "core_ac.txt", ["frequency", "z_re", "z_im"])
-        core = model.fit_core(data["frequency"], data["z_re"] + 1j * data["z_im"], sign.temp)
-        for temp in temps:
-            name = f"tia_{temp:g}"
-            jobs[name] = decks.start(tia_deck(sign, code, temp, temp == sign.temp, working_point),
-                                     sign.folder, name)
+    # the TIA decks start from the core's operating point
+    logs["core"], cpu["core"] = decks.finish(core_job)
+    working_point = decks.values(logs["core"], "node")
+    if len(working_point) != len(TIA_NODES) + len(PORT_NODES):
+        raise decks.BenchError("core: TIA nodes missing from the log")
+    bias_levels = decks.values(logs["core"], "bias")
+    if len(bias_levels) != len(BIAS_NODES):
+        raise decks.BenchError("core: bias outputs missing from the log")
+    data = read_columns(sign.folder / "core_ac.txt", ["frequency", "z_re", "z_im"])
+    core = model.fit_core(data["frequency"], data["z_re"] + 1j * data["z_im"], sign.temp)
+    for temp in temps:
+        name = f"tia_{temp:g}"
+        jobs[name] = decks.start(tia_deck(sign, code, temp, temp == sign.temp, working_point),
+                                 sign.folder, name)
 
-        # noise runs of the servo, the TIA on the servo's currents, then the bias with both transfers
-        logs["servo_noise"], cpu["servo_noise"] = decks.run(
-            servo_noise_deck(sign, working_point, bias_levels, core.rf_ohm / 2), sign.folder, "servo_noise")
-        held = read_two(logs["servo_noise"], "servo held")
-        servo_a = (held[0] - DC_A, held[1] + DC_A)
-        logs["tia_noise"], cpu["tia_noise"] = decks.run(
-            tia_noise_deck(sign, code, working_point, bias_levels, servo_a), sign.folder, "tia_noise")
-        transfers = {"ib_servo": path_transfer(logs["servo_noise"], "servo"),
-                     "ib_tia": path_transfer(logs["tia_noise"], "tia")}
-        logs["bias_noise"], cpu["bias_noise"] = decks.run(
-            bias_noise_deck(sign, bias_levels, transfers), sign.folder, "bias_noise")
-        for name, job in jobs.items():
-            logs[name], cpu[name] = decks.finish(job)
-    except decks.BenchError:
-        # end the runs still going, so that a failed bench leaves nothing behind
-        for name, (_, _, process) in list(jobs.items()) + list(records_jobs.items()):
-            if name not in logs and process.poll() is None:
-                process.kill()
-                process.wait()
-        raise
+    # noise runs of the servo, the TIA on the servo's currents, then the bias with both transfers
+    logs["servo_noise"], cpu["servo_noise"] = decks.run(
+        servo_noise_deck(sign, working_point, bias_levels, core.rf_ohm / 2), sign.folder, "servo_noise")
+    held = read_two(logs["servo_noise"], "servo held")
+    servo_a = (held[0] - DC_A, held[1] + DC_A)
+    logs["tia_noise"], cpu["tia_noise"] = decks.run(
+        tia_noise_deck(sign, code, working_point, bias_levels, servo_a), sign.folder, "tia_noise")
+    transfers = {"ib_servo": path_transfer(logs["servo_noise"], "servo"),
+                 "ib_tia": path_transfer(logs["tia_noise"], "tia")}
+    logs["bias_noise"], cpu["bias_noise"] = decks.run(
+        bias_noise_deck(sign, bias_levels, transfers), sign.folder, "bias_noise")
+    for name, job in jobs.items():
+        logs[name], cpu[name] = decks.finish(job)
+
     # a records run that fails is written down as failed and leaves the model's figures alone
     records_failed = {}
     for name, job in records_jobs.items():

@@ -179,30 +179,45 @@ def write_spiceinit(folder):
     os.replace(partial, path)
 
 
+@dataclass
+class Job:
+    """One ngspice deck of a bench, written by start() and run by finish()."""
+
+    name: str
+    folder: Path
+    process: subprocess.Popen | None = None
+
+
 def start(deck_text, folder, name):
-    """Start one ngspice deck in the background; finish() collects it."""
+    """Write one ngspice deck; finish() runs it.
+
+    A bench's decks run one after another, in the order that it finishes them. signoff already runs
+    as many benches side by side as there are cores, and ngspice runs beyond that share the cores and
+    each take more CPU time: a 100 ms piece of the trim deck took 49 CPU-s alone, 60 as one of eight
+    copies on eight cores and 82 as one of sixteen.
+    """
     folder = Path(folder)
     write_spiceinit(folder)
     (folder / f"{name}.cir").write_text(deck_text)
-    with open(folder / f"{name}.stderr", "w") as stderr:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.cir", "-o", f"{name}.log"], cwd=folder,
-                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=stderr)
-    return name, folder, process
+    return Job(name, folder)
 
 
 def finish(job):
-    """Wait for a started run, check its log, return (log text, CPU seconds).
+    """Run a deck, check its log, return (log text, CPU seconds).
 
     The bench's own time limit is signoff's; a run is judged by its log, never by how long it took.
     """
-    name, folder, process = job
+    with open(job.folder / f"{job.name}.stderr", "w") as stderr:
+        job.process = subprocess.Popen(["ngspice", "-b", f"{job.name}.cir", "-o", f"{job.name}.log"],
+                                       cwd=job.folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                                       stderr=stderr)
     # wait4 gives this child's own CPU time; it reaps the child, so Popen is told its exit code
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log = folder / f"{name}.log"
+    _, status, usage = os.wait4(job.process.pid, 0)
+    job.process.returncode = os.waitstatus_to_exitcode(status)
+    log = job.folder / f"{job.name}.log"
     text = log.read_text() if log.exists() else ""
-    stderr = (folder / f"{name}.stderr").read_text()
-    check_log(name, process.returncode, text + stderr)
+    stderr = (job.folder / f"{job.name}.stderr").read_text()
+    check_log(job.name, job.process.returncode, text + stderr)
     return text, usage.ru_utime + usage.ru_stime
 
 

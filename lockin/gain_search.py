@@ -76,7 +76,7 @@ def choose(found):
 
 
 def find(sign):
-    """Simulate both decks side by side; return the code, what it rests on and the CPU seconds."""
+    """Simulate both decks; return the code, what it rests on and the CPU seconds."""
     jobs = [decks.start(core_deck(sign), sign.folder, "trim_core"),
             decks.start(filter_deck(sign), sign.folder, "trim_filter")]
     found, cpu = {}, 0.0

@@ -148,7 +148,7 @@ part of CI.
 | in_p, in_n | analog in | photodiode anode and cathode; DC leaves the anode into in_p |
 | ref | digital in | reference clock, 100 Hz to 2 kHz, 50% duty |
 | out_p, out_n | analog out | demodulated output, common mode at vdd/2; positive when ref is high while the tone flows into in_p |
-| gain_trim0 to gain_trim4 | digital in | gain code, static; drawn as 1.25% of the transimpedance a step (the review of the drawn receiver read 1.06% to 1.87% at tt with the switches' on-resistance, see signoff/pending), code 14 nominal |
+| gain_trim0 to gain_trim4 | digital in | gain code, static; code 14 nominal at tt; a step moves the gain by 1.26% at tt, 1.36 to 1.41% at ss_cold and 1.08 to 1.09% at ff_hot |
 | cmp_out | digital out | comparator decision, to the offset-trim logic |
 | cmp_en | digital in | comparator clock enable, from the offset-trim logic; cmp_out is low while it is low |
 | dac0 to dac4, dac_half | digital in | offset code and half step, from the offset-trim logic |
