@@ -177,8 +177,7 @@ Review of the drawn receiver
 
 The sign-off runs of the drawn receiver met every row, and a review of its netlists, benches and
 layout script looked for proofs that never move the part they judge. The findings keep the names
-R16 to R23 of that review. R17 and R19 are still open, and R23 is met only in part, because CI
-still takes more than 140 CPU-min.
+R16 to R23 of that review.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +200,18 @@ still takes more than 140 CPU-min.
        from the measured step). Against the run on bce9409, before the comparator enable, four seeds
        moved to a neighbouring code, none of them further from zero than the corner's half step plus
        0.09 mV, inside the budget's 0.6 mV for the decision
+   * - R17 Gain steps uneven
+     - costs gain margin; the datasheet's step was wrong
+     - Each closed trim switch left about the same on-resistance in its segment. At tt the bit steps
+       were 0.830, 1.800, 3.754, 7.676 and 15.533 kOhm, so code 15 to 16 was 1.87% of the gain and
+       code 0 to 1 was 1.06%, against the 1.25% stated.
+     - Each bit's switch is half the width of the one below (bit 0 W 160 and 320, bit 4 W 10 and 20),
+       so the on-resistance scales with its segment, and the segments were refitted. Lengths alone
+       left 1.01 to 1.49% over the corners, and narrower switches (bit 0 W 40) let the gain at ss_cold
+       rise 2.9% through the closed switches (Design failures, TIA and servo).
+     - receiver prints min_step_pct and max_step_pct at every corner: 1.261 to 1.268% at tt, 1.422 to
+       1.446% at ss_cold and 1.067 to 1.087% at ff_hot (sign-off of 7ab20cf); the datasheet's Gain
+       trim table
    * - R18 Bias start-up without its load
      - bias_startup blind to the filter's bias
      - The bench loaded ib_lpf with a small diode and timed ib_tia only. With the real loads the
@@ -210,6 +221,16 @@ still takes more than 140 CPU-min.
        drives the DAC gates.
      - bias_startup at every corner prints each node's time; make crossings runs it at the seven
        crossings
+   * - R19 Model noise checked against itself
+     - the model's noise check could not fail
+     - The model's noise was the root sum of the contributions of the same .noise run whose total it
+       was compared with, so it read +0.00% at every corner.
+     - The model builds its noise from runs of the TIA, the servo and the bias alone, each at the
+       core's working point, and the project row model_noise_agreement holds the root sum within 2% of
+       the whole core's noise run (doc/noise.rst). Leaving out the TIA, the bias or the servo moves the
+       sum by 3.9% at least.
+     - model_noise_agreement at every corner: 0.10, 0.59 and 0.89% at tt, ss_cold and ff_hot
+       (sign-off of 7ab20cf); test_model holds a sum without one part to a failing comparison
    * - R20 lpf_loop measures a copy
      - lpf_cm_phase_margin not the lpf cell's
      - The deck broke the CM loops on units it built itself, with 0.5 pF for the comparator and no
@@ -235,12 +256,15 @@ still takes more than 140 CPU-min.
    * - R23 CI near its limit
      - a two-core machine would need more than the 120 min
      - The comparator was clocked on every reference edge of a search. In the sign-off of d9d5cc1
-       the eleven offset trims took 955 to 1093 CPU-s each, two thirds of its 291 CPU-min.
+       the eleven offset trims took 955 to 1093 CPU-s each, two thirds of its 291 CPU-min, and the
+       clean-clone CI of 9147f56 still took 189 CPU-min.
      - The logic clocks the comparator only in the last two reference periods of each bit
-       (cmp_enable, which changes on the falling edge), and the long transients use the KLU solver,
-       which takes the same iterations and time points as Sparse. The trim at tt took 400 CPU-s and
-       seeds 1 and 2 took 496 and 506, with the same codes and offsets within 2 uV; ss_cold and
-       ff_hot took 361 and 413. The clean-clone CI of cded0c8 took 24:15 and 160.7 CPU-min, against
-       44:50 and 291 for d9d5cc1.
-     - trim_rtl counts two decisions a bit and none after a trim; the offset rows in CI; signoff sim
-       of offset_trim into build/cpu (tt with seeds 1 and 2, ss_cold and ff_hot)
+       (cmp_enable), and the long transients use KLU. With the comparator idle between its windows
+       the trim deck takes the receiver transients' truncation-error factor of 14, which holds the
+       same codes with offsets within 4 uV. Each bench runs its decks one after another, because
+       ngspice runs beyond the core count cost up to 1.7 times the CPU time each. The inverted, no-DC
+       and model tone runs end at 110 ms, the model's TIA noise run takes capacitor loads, and the
+       gain-bits fault is judged on a typical copy of the model agreement row, so it reruns the model
+       once.
+     - The clean-clone CI of b1f6923 took 22:01 wall and 136.2 CPU-min on 8 cores, the eleven trims
+       4590 CPU-s of it

@@ -24,17 +24,17 @@ Noise at 100 Hz
 
 The bench noise_parts splits the core's noise by contributor on the schematic, at 100 Hz and at
 1 kHz. The split below was made by ``signoff sim signoff/lockin.toml noise_parts --schematic
---corner C`` for C = tt, ss_cold and ff_hot on commit 68ebae0 (gain code 14). The servo integrator's
-share includes its output branches, which are also given on their own. The TIA op amp share is the
-rest of the total after the named groups, so it also holds the trim switches and the loads.
+--corner tt,ss_cold,ff_hot`` on commit b1f6923 (gain code 14). The servo integrator's share includes
+its output branches, which are also given on their own. The TIA op amp share is the rest of the
+total after the named groups, so it also holds the trim switches and the loads.
 
 =================================  =========  ========  ==============  =============  =============  ============
 Contributor (pA/rtHz)              tt 100 Hz  tt 1 kHz  ss_cold 100 Hz  ss_cold 1 kHz  ff_hot 100 Hz  ff_hot 1 kHz
 =================================  =========  ========  ==============  =============  =============  ============
 Total                              9.78       2.22      7.59            2.30           15.94          2.59
 Feedback resistors                 0.46       0.46      0.40            0.40           0.53           0.53
-TIA op amp and the rest            2.09       0.59      1.76            0.50           2.64           0.73
-Servo sources, pair and tail       3.89       1.57      3.71            1.52           4.37           1.75
+TIA op amp and the rest            2.11       0.59      1.76            0.50           2.66           0.74
+Servo sources, pair and tail       3.89       1.58      3.71            1.52           4.37           1.75
 Servo integrator                   8.38       0.84      5.62            0.56           14.97          1.46
 Integrator output branches         8.11       0.82      5.28            0.53           14.63          1.44
 Bias                               2.36       1.09      3.00            1.49           1.90           0.83
@@ -54,14 +54,14 @@ Noise at the band's ends
 ------------------------
 
 The bench noise prints the input noise at 100 Hz and 2 kHz beside the 1 kHz figure that the row
-input_noise judges (at most 3 pA/rtHz). These are the figures of the drawn core, made by ``signoff
-sim signoff/lockin.toml noise --corner C`` for C = tt, ss_cold and ff_hot on commit 68ebae0, with
-the core's extraction (gain code 14). No row limits the two ends. The schematic reads 2% to 4% higher at 100 Hz.
+input_noise judges (at most 3 pA/rtHz). These are the figures of the drawn core from the sign-off of
+commit 7ab20cf, with the core's extraction and gain code 14. No row limits the two ends. The
+schematic reads 2% to 4% higher at 100 Hz.
 
 =======  ================  ===============  ===============
 Corner   100 Hz (pA/rtHz)  1 kHz (pA/rtHz)  2 kHz (pA/rtHz)
 =======  ================  ===============  ===============
-tt       9.57              2.21             1.84
+tt       9.57              2.22             1.85
 ss_cold  7.41              2.30             1.98
 ff_hot   15.36             2.56             1.98
 =======  ================  ===============  ===============
@@ -96,33 +96,33 @@ Bias
 
 The row model_noise_agreement in ``signoff/lockin.toml`` holds the difference to at most 2%.
 
-The figures below were made by ``signoff sim signoff/lockin.toml model --corner
-tt,ss_cold,ff_hot -j 1`` on commit 29e8cb5, each corner with its own gain code (13, 4 and 26). The
-difference is signed, and the row takes its absolute value.
+The figures below come from the model bench of the sign-off of commit 7ab20cf, each corner with its
+own gain code (14, 5 and 27). The difference is signed, and the row takes its absolute value.
 
 =======  =============  ===============  ===============  ==============  ===============  ====================  ==============
 Corner   TIA (pA/rtHz)  Loads (pA/rtHz)  Servo (pA/rtHz)  Bias (pA/rtHz)  Model (pA/rtHz)  Whole core (pA/rtHz)  Difference (%)
 =======  =============  ===============  ===============  ==============  ===============  ====================  ==============
-tt       0.736          0.013            1.785            1.091           2.218            2.216                 +0.09
-ss_cold  0.691          0.012            1.624            1.487           2.307            2.321                 -0.59
-ff_hot   0.782          0.014            2.278            0.831           2.548            2.525                 +0.89
+tt       0.733          0.013            1.785            1.091           2.217            2.215                 +0.10
+ss_cold  0.686          0.012            1.624            1.487           2.306            2.320                 -0.59
+ff_hot   0.779          0.014            2.278            0.831           2.547            2.524                 +0.89
 =======  =============  ===============  ===============  ==============  ===============  ====================  ==============
 
 The parts come from the schematics and the whole core from its extraction, and much of the
 difference lies between the two. At 1 kHz and gain code 14, the schematic in the noise_parts runs
 above reads 0.4%, -0.3% and 1.3% off the extraction in the noise runs at tt, ss_cold and ff_hot.
 With the core's schematic in the whole-core run as well (``signoff sim signoff/lockin.toml model
---schematic --corner ff_hot`` on commit 6bb44a2), the whole core reads 2.559 pA/rtHz at ff_hot and
-the difference is -0.44% instead of +0.89%.
+--schematic --corner ff_hot`` on commit 6bb44a2, before the wider trim switches), the whole core
+reads 2.559 pA/rtHz at ff_hot and the difference was -0.44% instead of +0.89%.
+
 Leaving out one part moves the sum much further. From the model runs above:
 
 ==========  ========  =============  ============
 Left out    tt (%)    ss_cold (%)    ff_hot (%)
 ==========  ========  =============  ============
-TIA         -5.6      -5.1           -4.0
+TIA         -5.6      -5.1           -3.9
 Bias        -12.9     -24.0          -4.6
-Servo       -40.6     -29.4          -54.8
+Servo       -40.7     -29.4          -54.9
 ==========  ========  =============  ============
 
-The least of these is 4.0% (the TIA at ff_hot), so 2% tells a missing part from the spread of 0.9%.
+The least of these is 3.9% (the TIA at ff_hot), so 2% tells a missing part from the spread of 0.9%.
 The loads add about 0.01 pA/rtHz, which no tolerance could tell.
