@@ -211,14 +211,19 @@ def servo_noise_deck(sign, working_point, bias_levels, rf_ohm):
     deck += f"hsense_n sense_n in_p vhold_p {-rf_ohm:.6g}\nhsense_p sense_p in_n vhold_n {-rf_ohm:.6g}\n"
     deck += "hout_p out mid vhold_p 0.5\nhout_n mid 0 vhold_n -0.5\n"
     deck += "xservo vdd 0 in_p in_n sense_p sense_n ib_servo servo\n"
-    control = [".control"] + CONTROL_HEAD + [
-        "op",
-        'echo "servo held $&i(vhold_p) $&i(vhold_n)"',
-        'echo "servo sense $&v(sense_p) $&v(sense_n)"',
-    ] + noise_point("v(out)", "iprobe_pd", "servo_noise") + ac_point("servo probe_pd", "v(out)") + [
-        "alter @iprobe_pd[acmag] = 0", "alter @iprobe_bias[acmag] = 1",
-    ] + ac_point("servo probe_bias", "v(out)") + [".endc", ".end", ""]
-    return deck + "\n".join(control)
+    return deck + block_noise_control(
+        "servo", ['echo "servo held $&i(vhold_p) $&i(vhold_n)"', 'echo "servo sense $&v(sense_p) $&v(sense_n)"'],
+        "v(out)", "v(out)", "iprobe_pd")
+
+
+def block_noise_control(label, echoes, output, difference, source):
+    """Operating point, the noise of output with source as input, then the transfers to difference
+    from source and from the bias probe."""
+    control = [".control"] + CONTROL_HEAD + ["op"] + echoes
+    control += noise_point(output, source, f"{label}_noise") + ac_point(f"{label} probe_pd", difference)
+    control += [f"alter @{source}[acmag] = 0", "alter @iprobe_bias[acmag] = 1"]
+    control += ac_point(f"{label} probe_bias", difference) + [".endc", ".end", ""]
+    return "\n".join(control)
 
 
 def tia_noise_deck(sign, code, working_point, bias_levels, servo_a):
@@ -240,14 +245,9 @@ def tia_noise_deck(sign, code, working_point, bias_levels, servo_a):
     deck += ".nodeset " + " ".join(
         f"v({node if node in PORT_NODES else 'xtia.' + node})={value:.6g}"
         for node, value in working_point.items()) + "\n"
-    control = [".control"] + CONTROL_HEAD + [
-        "op",
-        'echo "tia inputs $&v(in_p) $&v(in_n)"',
-        'echo "tia outputs $&v(tia_p) $&v(tia_n)"',
-    ] + noise_point("v(tia_p,tia_n)", "ipd", "tia_noise") + ac_point("tia probe_pd", "v(tia_p) - v(tia_n)") + [
-        "alter @ipd[acmag] = 0", "alter @iprobe_bias[acmag] = 1",
-    ] + ac_point("tia probe_bias", "v(tia_p) - v(tia_n)") + [".endc", ".end", ""]
-    return deck + "\n".join(control)
+    return deck + block_noise_control(
+        "tia", ['echo "tia inputs $&v(in_p) $&v(in_n)"', 'echo "tia outputs $&v(tia_p) $&v(tia_n)"'],
+        "v(tia_p,tia_n)", "v(tia_p) - v(tia_n)", "ipd")
 
 
 def bias_noise_deck(sign, bias_levels, transfers):
