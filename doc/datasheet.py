@@ -27,8 +27,8 @@ PINS = [
     (["out_p", "out_n"], "analog out", "Demodulated differential output, common mode at vdd/2. It is positive "
                                        "when ref is high while the tone flows into in_p."),
     ([f"gain_trim{bit}" for bit in range(5)], "digital in",
-     "Gain code, static. Code 14 is nominal at tt and a step is 1.25% of the gain there, so the range "
-     "is -17.5% to +21.25%. The steps measured at each corner are given under Gain trim."),
+     "Gain code, static. Code 14 is nominal at tt and a step is drawn as 1.25% of the gain there, so the "
+     "range is -17.5% to +21.25%. {steps}"),
     (["cmp_out"], "digital out", "Comparator decision, latched on the rising ref edge, to the offset-trim logic"),
     (["cmp_en"], "digital in", "Comparator clock enable from the offset-trim logic. While it is low the comparator "
                                "is not clocked and cmp_out is low."),
@@ -679,14 +679,8 @@ def slowest(times):
 
 
 def gain_trim_section(receiver):
-    run = tables.Run(receiver.run, "receiver")
-    rows = []
-    for corner in receiver.corners:
-        found = run.figures(corner)
-        missing = [name for name in GAIN_TRIM_FIGURES if name not in found]
-        if missing:
-            raise DatasheetError(f"the receiver log at {corner} has no {', '.join(missing)}")
-        rows.append([corner, f"{found['gain_code']:g}", f"{found['min_step_pct']:.3f}", f"{found['max_step_pct']:.3f}"])
+    rows = [[corner, f"{found['gain_code']:g}", f"{found['min_step_pct']:.3f}", f"{found['max_step_pct']:.3f}"]
+            for corner, found in gain_steps(receiver).items()]
     text = heading("Gain trim", "-")
     text += ("Each gain code bit opens a switch and puts its segment of Rf in circuit. The switches are "
              "scaled with their segments, so the on-resistance that a closed switch leaves keeps the steps "
@@ -864,13 +858,30 @@ def pin_names(pins):
     return ", ".join(pins)
 
 
-def pin_table(root):
+def gain_steps(receiver):
+    """The gain trim's measured steps at each corner, from the receiver bench of the sign-off run."""
+    run = tables.Run(receiver.run, "receiver")
+    steps = {}
+    for corner in receiver.corners:
+        found = run.figures(corner)
+        missing = [name for name in GAIN_TRIM_FIGURES if name not in found]
+        if missing:
+            raise DatasheetError(f"the receiver log at {corner} has no {', '.join(missing)}")
+        steps[corner] = found
+    return steps
+
+
+def pin_table(root, steps):
+    measured = ", ".join(f"{found['min_step_pct']:.2f} to {found['max_step_pct']:.2f}% at {corner}"
+                         for corner, found in steps.items())
+    fill = {"steps": f"A step measured {measured} (Gain trim)."}
     ports = receiver_ports(root)
     described = [pin for pins, _, _ in PINS for pin in pins]
     if sorted(described) != sorted(ports):
         raise DatasheetError(f"the receiver's ports {ports} do not match the pins described {described}")
     rows = sorted(PINS, key=lambda entry: ports.index(entry[0][0]))
-    return table(["Pin", "Direction", "Function"], [[pin_names(pins), kind, text] for pins, kind, text in rows])
+    return table(["Pin", "Direction", "Function"],
+                 [[pin_names(pins), kind, text.format(**fill)] for pins, kind, text in rows])
 
 
 def corner_table(config):
@@ -927,7 +938,7 @@ def document(root, build, out, model=True, plots=True, without=()):
              "then held, and a 5-bit successive-approximation trim nulls the output offset with the "
              "modulation off.\n\n")
 
-    text += heading("Pins", "-") + pin_table(root) + "\n"
+    text += heading("Pins", "-") + pin_table(root, gain_steps(receiver)) + "\n"
     text += ("The offset-trim logic is a separate digital block clocked by ref. It enables the comparator "
              "for the last two ref periods of each bit, takes cmp_out on the falling edge that ends them, "
              "and drives cmp_en, dac0 to dac4 and dac_half.\n\n")

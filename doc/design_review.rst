@@ -195,11 +195,11 @@ R16 to R23 of that review.
        alone was 1.41 mV at ff_hot.
      - About three quarters of the DAC reference is VGS over res_high_po, which falls where the bias
        rises. The step reads 1.82, 2.00 and 2.10 mV at ss_cold, tt and ff_hot (lpf_gain).
-     - make mismatch trims ten seeds at each of ss_cold and ff_hot, the worst trimmed offset is 1.228 mV
-       at ff_hot and 1.056 mV at ss_cold (doc/mismatch_corners.rst on 7bdbad1, with the offset budget
-       from the measured step). Against the run on bce9409, before the comparator enable, four seeds
-       moved to a neighbouring code, none of them further from zero than the corner's half step plus
-       0.09 mV, inside the budget's 0.6 mV for the decision
+     - make mismatch trims twelve seeds at each of ss_cold and ff_hot, the worst trimmed offset is
+       1.052 mV at ff_hot and 0.913 mV at ss_cold (doc/mismatch_corners.rst on c74942a, with the offset
+       budget from the measured step). The gain trim switches' new fingers changed the core's
+       extraction, so these seeds are other draws than those of the earlier runs on 7bdbad1 and
+       bce9409
    * - R17 Gain steps uneven
      - costs gain margin; the datasheet's step was wrong
      - Each closed trim switch left about the same on-resistance in its segment. At tt the bit steps
@@ -244,15 +244,14 @@ R16 to R23 of that review.
      - The recovery bench runs a DC step, a 40 uA overload and a 100 uA light pulse from the working
        state. Every case returned within 1% of full scale, so the circuit was not changed.
      - pulse_recovery (a row of the project's own) at every corner in CI; make recovery runs every
-       case (doc/recovery.rst on 7bdbad1)
+       case (doc/recovery.rst on c74942a)
    * - R22 Power-up on an older circuit
      - receiver power-up unproven on the current servo and filter
      - doc/powerup.rst came from a circuit before the lifted servo sources and the degenerated
        filter CMFB.
      - make powerup reran on the current circuits and every check was met, with the output within 1%
-       after at most 99 ms (ss_cold, 10 uA of DC).
-     - make powerup (doc/powerup.rst on 7bdbad1; against aa371f0, before the comparator enable and
-       KLU, only ib_servo's time at ff_hot without DC moved, from 1 to 0 ms, and CPU fell by a third)
+       after at most 111 ms (ss_cold, 10 uA of DC).
+     - make powerup (doc/powerup.rst on c74942a)
    * - R23 CI near its limit
      - a two-core machine would need more than the 120 min
      - The comparator was clocked on every reference edge of a search. In the sign-off of d9d5cc1
@@ -266,5 +265,13 @@ R16 to R23 of that review.
        and model tone runs end at 110 ms, the model's TIA noise run takes capacitor loads, and the
        gain-bits fault is judged on a typical copy of the model agreement row, so it reruns the model
        once.
-     - The clean-clone CI of b1f6923 took 22:01 wall and 136.2 CPU-min on 8 cores, the eleven trims
-       4590 CPU-s of it
+     - The clean-clone CI of c74942a took 21:26 wall and 131.0 CPU-min on 8 cores, the eleven trims
+       4393 CPU-s of it (b1f6923, with the same decks: 22:01 and 136.2 CPU-min). Each bench at tt,
+       one bench at a time (signoff sim -j 1), beside the same run of 9147f56 and the runs of make
+       recovery, powerup and mismatch-corners, took (CPU-s, 9147f56 to c74942a):
+       receiver 459 to 386, offset trim 476 to 398, model 249 to 191, recovery_pulse 167 to 211,
+       noise 11 to 30, bias_startup 106 to 58, tia_loop, servo_loop, lpf_loop and trim_flow
+       unchanged within 5 s. The noise bench gained two .noise runs for 100 Hz and 2 kHz, each with
+       its own operating point. The pulse deck alone went from 151 to 194 CPU-s with the wider trim
+       switches, whose fingers take the extracted core from 769 to 803 devices; the cause of that
+       rise and of bias_startup's fall was not looked into further

@@ -469,6 +469,12 @@ def test_gain_steps_come_from_the_receiver_logs(build, capsys):
     assert "ff_hot   27" in section and "1.080" in section
 
 
+def test_pin_table_gives_the_measured_gain_steps(build, capsys):
+    _, text, _ = make(build, capsys)
+    pins = " ".join(text.split("Pins\n----\n", 1)[1].split("\n\n", 1)[0].split())
+    assert "A step measured" in pins and "1.36 to 1.41% at ss_cold" in pins
+
+
 def test_missing_gain_steps_fail(build, capsys):
     log = build / "signoff" / "lockin" / "spec" / "receiver" / "ff_hot" / "command.log"
     log.write_text("gain_code = 27\nmax_step_pct = 1.09\n")
