@@ -25,7 +25,9 @@ PINS = [
     (["in_p", "in_n"], "analog in", "Photodiode anode and cathode. The DC leaves the anode into in_p."),
     (["ref"], "digital in", "Reference clock, 100 Hz to 2 kHz, 50% duty"),
     (["out_p", "out_n"], "analog out", "Demodulated differential output, common mode at vdd/2. It is positive "
-                                       "when ref is high while the tone flows into in_p."),
+                                       "when ref is high while the tone flows into in_p. Drive only a capacitive "
+                                       "or high-impedance input with no DC path (the comparator is already on "
+                                       "them); a resistive load, even of megohms, lowers the conversion gain."),
     ([f"gain_trim{bit}" for bit in range(5)], "digital in",
      "Gain code, static. Code 14 is nominal at tt and a step is drawn as 1.25% of the gain there, so the "
      "range is -17.5% to +21.25%. {steps}"),
@@ -723,7 +725,10 @@ def startup_section(receiver):
              "core, the filter and the comparator. It prints a start-up time for each bias current and bias "
              f"node that it watches, and the row {row['name']} judges the slowest of them (t_us) against "
              f"{limit_text(row.get('min'), row.get('max'))} {row.get('unit', 'us')}. The times below come "
-             f"from the sign-off run ({receiver.name} on commit {receiver.commit}).\n\n")
+             f"from the sign-off run ({receiver.name} on commit {receiver.commit}). The times are with the "
+             "photodiode dark. With 10 uA of DC at ss_cold the servo's pgate and vref fail this limit, "
+             "because the TIA inputs come up high and the front end rings until the servo takes the DC; "
+             "the bias currents are not affected.\n\n")
     text += table(["Node"] + [f"{corner} (us)" for corner in receiver.corners], rows)
     return text + "\n"
 
@@ -954,13 +959,15 @@ def document(root, build, out, model=True, plots=True, without=()):
     text += heading("Results", "-")
     commits = "; ".join(f"{config.name} on commit {config.commit}" for config in configs)
     text += (f"Every row comes from ``signoff run`` of its configuration ({commits}), where -dirty means "
-             "that the working tree held changes not yet committed. A figure is tagged extracted when its "
-             "bench holds the drawn core and the run simulated the core's extraction (the other blocks "
-             "are still schematics), model when it is the model bench's, schematic (RTL) for the "
-             "offset-trim logic's own testbench, extracted (routed) for the timing of the routed logic, "
-             "and schematic otherwise. The worst figure is the one nearest its limit over the corners and "
-             "mismatch samples, and a row with no limit gives its range. A row that is not measured or is "
-             "still open is listed below its table with the reason.\n\n")
+             "that the working tree held changes not yet committed. The benches noise, tia_loop and "
+             "servo_loop hold the core at gain code 14 at every corner, as bias_startup does, while the "
+             "whole-receiver benches run at the code found for each corner's process. A figure is tagged "
+             "extracted when its bench holds the drawn core and the run simulated the core's extraction "
+             "(the other blocks are still schematics), model when it is the model bench's, schematic (RTL) "
+             "for the offset-trim logic's own testbench, extracted (routed) for the timing of the routed "
+             "logic, and schematic otherwise. The worst figure is the one nearest its limit over the corners "
+             "and mismatch samples, and a row with no limit gives its range. A row that is not measured or "
+             "is still open is listed below its table with the reason.\n\n")
     text += results(configs, pending)
 
     if "mismatch" in without:

@@ -275,3 +275,8 @@ R16 to R23 of that review.
        its own operating point. The pulse deck alone went from 151 to 194 CPU-s with the wider trim
        switches, whose fingers take the extracted core from 769 to 803 devices; the cause of that
        rise and of bias_startup's fall was not looked into further
+   * - R24 Conditions unstated
+     - misleads a user
+     - Bias start-up read as lit use, the servo corner as ff's own code, the outputs as loadable.
+     - The documents name the dark photodiode, gain code 14 and a high-impedance load.
+     - no row; text only

@@ -52,9 +52,9 @@ extraction (capacitance only); the mixer, filter, bias and comparator are schema
 | Untrimmed offset (reported) | | -9.6 to +3.5 mV | tt seeds | extracted |
 | Input noise at 1 kHz (.noise estimate) | 3 pA/rtHz | 2.561 | ff_hot | extracted |
 | TIA phase margin, DM / CM | 55 / 45 deg | 69.5 / 74.6 | ff_hot | extracted |
-| Servo loop corner / phase margin | 7 Hz / 45 deg | 4.27 Hz / 90.0 | ff_hot | extracted |
+| Servo loop corner / phase margin, at gain code 14 | 7 Hz / 45 deg | 4.27 Hz / 90.0 | ff_hot | extracted |
 | Filter CM phase margin, loops broken in the lpf cell | 45 deg | 83.2 | ff_hot | schematic |
-| Bias start-up with its real loads, every bias current and node | 50 us | 42.2 us | ss_cold | schematic |
+| Bias start-up with its real loads, every bias current and node, photodiode dark | 50 us | 42.2 us | ss_cold | schematic |
 | Model gain against the transistors | 2 % | 0.177 % | ff_hot | model |
 | Model gain against the transistors, typical (project's own row) | 2 % | 0.117 % | tt | model |
 | Model noise at 1 kHz from the TIA, servo and bias alone, against the whole core (project's own row) | 2 % | 0.89 % | ff_hot | model |
@@ -71,14 +71,16 @@ The DC left at the TIA output is the larger of its mean over 70 to 150 ms and th
 exponential settling reaches, fitted from three windows of that span, because at ss_cold the
 servo's time constant (about 130 ms) outlasts the run.
 
-Three rows move the real cells. lpf_cm_phase_margin breaks the filter's common-mode loops inside
-the lpf cell, with the mixer and comparator around it (83.2 to 89.0 degrees over tt, ss_cold and
+Three rows move the real cells. lpf_cm_phase_margin breaks the filter's common-mode loops inside the
+lpf cell, with the mixer and comparator around it (83.2 to 89.0 degrees over tt, ss_cold and
 ff_hot). bias_startup starts the bias with the filter, comparator, mixer and extracted core as its
 loads and times every bias current and bias node. The slowest is the DAC gate node, at 30.0, 42.2
-and 27.4 us at tt, ss_cold and ff_hot. It has not been run at the seven crossings on these circuits
-(`crossings` in `signoff/pending`). pulse_recovery starts the whole receiver in its working state
-and sends a 50 us, 100 uA light pulse through it (0, 0 and 8.9 ms). All three are from the
-sign-off of c74942a.
+and 27.4 us at tt, ss_cold and ff_hot. The times are with the photodiode dark. With 10 uA of DC at
+ss_cold the servo's pgate and vref fail the 50 us, because the TIA inputs come up high and the front
+end rings until the servo takes the DC; the bias currents are not affected. bias_startup has not
+been run at the seven crossings on these circuits (`crossings` in `signoff/pending`). pulse_recovery
+starts the whole receiver in its working state and sends a 50 us, 100 uA light pulse through it (0,
+0 and 8.9 ms). All three are from the sign-off of c74942a.
 
 The offset DAC's step holds 1.82, 2.00 and 2.10 mV at ss_cold, tt and ff_hot (lpf_gain in `make
 mismatch`), where it followed the bias from 1.47 to 2.83 mV before. `make mismatch-corners` on
@@ -150,7 +152,7 @@ part of CI.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in_p, in_n | analog in | photodiode anode and cathode; DC leaves the anode into in_p |
 | ref | digital in | reference clock, 100 Hz to 2 kHz, 50% duty |
-| out_p, out_n | analog out | demodulated output, common mode at vdd/2; positive when ref is high while the tone flows into in_p |
+| out_p, out_n | analog out | demodulated output, common mode at vdd/2; positive when ref is high while the tone flows into in_p; drive only a capacitive or high-impedance input with no DC path (the comparator is already on them); a resistive load, even of megohms, lowers the conversion gain |
 | gain_trim0 to gain_trim4 | digital in | gain code, static; code 14 nominal at tt; a step moves the gain by 1.26 to 1.27% at tt, 1.42 to 1.45% at ss_cold and 1.07 to 1.09% at ff_hot (receiver bench, sign-off of c74942a) |
 | cmp_out | digital out | comparator decision, to the offset-trim logic |
 | cmp_en | digital in | comparator clock enable, from the offset-trim logic; cmp_out is low while it is low |
